@@ -20,4 +20,4 @@ Pass the tests alone:
 
 ## State
 
-The preamp netlist, benches and layout are not built yet. The sign-off configuration names the layout, schematic, LEF and symbol paths where they will be written, so its drc, lvs, pex, lef, rebuilt and spec checks fail on the missing files and stand open on their pending rows.
+The clock generator netlist of the preamp exists (doc/preamp.rst). The amplifier, choppers, benches and layout are not built yet. The sign-off configuration names the layout, schematic, LEF and symbol paths where they will be written, so its drc, lvs, pex, lef, rebuilt and spec checks fail on the missing files and stand open on their pending rows.
