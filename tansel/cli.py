@@ -4,11 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tansel.errors import TanselError
+
 BLOCKS = ("preamp", "trimdac")
-
-
-class TanselError(Exception):
-    pass
 
 
 def signoff_config(block, root):
@@ -30,16 +28,70 @@ def run_signoff(block, root="."):
     return subprocess.run(command, cwd=root).returncode
 
 
+def number_list(text):
+    try:
+        return tuple(float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of numbers") from None
+
+
+def lut_build(arguments):
+    from tansel.lut import sweep
+
+    grid = sweep.Grid(lengths=arguments.lengths or sweep.LENGTHS_UM, vgs_step=arguments.vgs_step)
+    generator = "tansel " + " ".join(arguments.argv)
+    sweep.build(arguments.device, arguments.corners.split(","), arguments.out, arguments.jobs,
+                grid, generator)
+    return 0
+
+
+def lut_lookup(arguments):
+    from tansel.lut.table import Library, scale
+
+    table = Library(arguments.folder).table(arguments.device, arguments.corner)
+    point = table.at_gm_id(arguments.length, arguments.gm_id, arguments.vds, arguments.vsb)
+    point = scale(point, arguments.width, arguments.fingers)
+    for name in ("vgs", "gm_id", "id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd"):
+        print(f"{name:6} {point[name]:.4g}")
+    return 0
+
+
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="tansel")
     commands = parser.add_subparsers(dest="command", required=True)
     signoff = commands.add_parser("signoff", help="run signoff on a block's configuration")
     signoff.add_argument("block")
+
+    lut = commands.add_parser("lut", help="build and read the gm/ID lookup tables")
+    lut_commands = lut.add_subparsers(dest="lut_command", required=True)
+    build = lut_commands.add_parser("build", help="sweep devices in ngspice and write build/lut/DEVICE/CORNER.npz")
+    build.add_argument("--device", action="append", required=True)
+    build.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    build.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: core count)")
+    build.add_argument("--out", default="build/lut")
+    build.add_argument("--lengths", type=number_list, default=None, help="L grid in um (default: the full grid)")
+    build.add_argument("--vgs-step", type=float, default=0.025)
+    lookup = lut_commands.add_parser("lookup", help="print a device's operating point at a gm/ID")
+    lookup.add_argument("--device", required=True)
+    lookup.add_argument("--corner", default="tt")
+    lookup.add_argument("--length", type=float, required=True)
+    lookup.add_argument("--gm-id", type=float, required=True)
+    lookup.add_argument("--vds", type=float, default=1.65)
+    lookup.add_argument("--vsb", type=float, default=0.0)
+    lookup.add_argument("--width", type=float, default=10.0)
+    lookup.add_argument("--fingers", type=int, default=1)
+    lookup.add_argument("--folder", default="build/lut")
     arguments = parser.parse_args(argv)
+    arguments.argv = argv
 
     try:
         if arguments.command == "signoff":
             return run_signoff(arguments.block)
+        if arguments.command == "lut" and arguments.lut_command == "build":
+            return lut_build(arguments)
+        if arguments.command == "lut" and arguments.lut_command == "lookup":
+            return lut_lookup(arguments)
     except TanselError as error:
         print(f"tansel: {error}", file=sys.stderr)
         return 2

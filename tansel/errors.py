@@ -1,0 +1,2 @@
+class TanselError(Exception):
+    pass
