@@ -1,7 +1,7 @@
 TANSEL = python3 -m tansel.cli
 DEVICES = --device nfet_g5v0d10v5 --device pfet_g5v0d10v5
 
-.PHONY: lut lut-cases test
+.PHONY: lut lut-cases test studies
 
 lut:
 	$(TANSEL) lut build $(DEVICES) --corners tt,ss,ff,sf,fs
@@ -12,3 +12,14 @@ lut-cases:
 
 test:
 	python3 -m pytest -q
+
+STUDIES = clockgen_gap_tt clockgen_gap_ss clockgen_gap_ff sensor_chopping
+
+# one run folder per deck, so that ngspice writes nothing into the repository
+studies:
+	@set -e; for deck in $(STUDIES); do \
+		mkdir -p build/studies/$$deck; \
+		(cd build/studies/$$deck && ngspice -b ../../../studies/$$deck.sp > ngspice.log 2>&1); \
+		grep -E '^[a-z0-9_]+ = [^ ]+$$' build/studies/$$deck/ngspice.log > build/studies/$$deck/figures.txt; \
+		sed "s/^/$$deck /" build/studies/$$deck/figures.txt; \
+	done

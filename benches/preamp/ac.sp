@@ -1,0 +1,33 @@
+preamp differential gain and bandwidth, clock held in ph1
+xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+vdd vdd 0 {vdd}
+vclk clk 0 {vdd}
+vcm common 0 1.3
+vdiff diff 0 dc 0 ac 1
+eip inp common diff 0 0.5
+ein inn common diff 0 -0.5
+cp outp 0 1p
+cn outn 0 1p
+xrep replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=20
+vrep replica 0 1
+
+* Find the operating point by a pseudo-transient of 10 ms alone. Newton, gmin and source
+* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
+* some hundred volts across it, and settle on false operating points or stop on an overflow.
+* The 10 ms let the 1 Gohm bias of the sense nodes settle.
+.option noopiter gminsteps=0 srcsteps=0
+.optran 1 0 0 1u 10m 0
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
+.control
+op
+let tail_vsd_v = v(vdd) - v(xdut.xcore.tail)
+let cmfb_ictl_ua = 1e6 * (v(xdut.xcore.scp) + v(xdut.xcore.scn)) / 2 * abs(i(vrep))
+print tail_vsd_v cmfb_ictl_ua
+ac dec 50 1k 100meg
+let gain = db(v(outp) - v(outn))
+meas ac gain_db find gain at=10k
+let drop = gain - gain_db + 3
+meas ac f3db_hz when drop=0 fall=1
+.endc
+.end

@@ -1,0 +1,47 @@
+preamp clock phases, clock running at 500 kHz
+xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0 5n 5n 995n 2u)
+vcm common 0 1.3
+rbp inp common 1g
+rbn inn common 1g
+
+* hold the sense nodes at the common mode until 50 ns, as a switched sense bias would, so that
+* the operating point starts them at 1.3 V instead of where the power-up leaves them
+vhold hold 0 pulse({vdd} 0 50n 1n 1n 1 1)
+shp inp common hold 0 bias
+shn inn common hold 0 bias
+.model bias sw vt={vdd/2} ron=1k roff=1e16
+cpp drvp inp 120.3f
+cpn drvn inp 120.3f
+cnp drvp inn 120.3f
+cnn drvn inn 120.3f
+cp outp 0 1p
+cn outn 0 1p
+
+* Find the operating point by a pseudo-transient of 10 ms alone. Newton, gmin and source
+* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
+* some hundred volts across it, and settle on false operating points or stop on an overflow.
+* The 10 ms let the 1 Gohm bias of the sense nodes settle.
+.option noopiter gminsteps=0 srcsteps=0
+.optran 1 0 0 1u 10m 0
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.tran 0.1n 6u
+
+.control
+run
+let half = v(vdd) / 2
+let ph1 = v(xdut.xcore.ph1) - half
+let ph2 = v(xdut.xcore.ph2) - half
+meas tran ph1_fall when ph1=0 fall=1 td=2.1u
+meas tran ph2_rise when ph2=0 rise=1 td=2.1u
+meas tran ph2_fall when ph2=0 fall=1 td=2.1u
+meas tran ph1_rise when ph1=0 rise=1 td=2.1u
+let gap_ph1_to_ph2 = (ph2_rise - ph1_fall) * 1e9
+let gap_ph2_to_ph1 = (ph1_rise - ph2_fall) * 1e9
+let nonoverlap_ns = min(gap_ph1_to_ph2, gap_ph2_to_ph1)
+meas tran ph1_at_clk_high find v(xdut.xcore.ph1) at=2.5u
+let ph1_follows_clk = ph1_at_clk_high gt half[0]
+print gap_ph1_to_ph2 gap_ph2_to_ph1 nonoverlap_ns ph1_follows_clk
+.endc
+.end

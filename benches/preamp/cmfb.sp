@@ -1,0 +1,62 @@
+preamp common-mode loop, 1 pF per output
+xdut vdd 0 inp inn drvp drvn outp outn clk mirror loadgate preamp_core
+vtian loadgate mirror dc 0 ac 0 pulse(0 1m 1u 1n 1n 1 1)
+itian 0 mirror dc 0 ac 0
+vdd vdd 0 {vdd}
+vclk clk 0 {vdd}
+vcm common 0 1.3
+vip inp common 0
+vin inn common 0
+cp outp 0 1p
+cn outn 0 1p
+
+* Find the operating point by a pseudo-transient of 10 ms alone. Newton, gmin and source
+* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
+* some hundred volts across it, and settle on false operating points or stop on an overflow.
+* The 10 ms let the 1 Gohm bias of the sense nodes settle.
+.option noopiter gminsteps=0 srcsteps=0
+.optran 1 0 0 1u 10m 0
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
+.control
+op
+
+* voltage injection, then current injection (Tian's method)
+alter vtian acmag=1
+ac dec 50 10k 1g
+let forward = v(mirror)
+let back = v(loadgate)
+alter vtian acmag=0
+alter itian acmag=1
+ac dec 50 10k 1g
+let voltage_ratio = -ac1.forward / ac1.back
+let current_ratio = (1 + i(vtian)) / (-i(vtian))
+let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let loop_db = db(loop)
+let loop_phase = 180 * cph(loop) / pi
+
+* a margin only for a single 0 dB crossing
+let above = loop_db gt 0
+let count = length(above)
+let crossings = (count - 1) * mean(abs(above[1, count - 1] - above[0, count - 2]))
+if crossings = 1
+  meas ac unity_hz when loop_db=0
+  meas ac unity_phase find loop_phase when loop_db=0
+  let pm_deg = 180 + unity_phase
+  print pm_deg
+else
+  echo "the loop gain crosses 0 dB $&crossings times"
+end
+
+* closed-loop step: 1 mV in series at the loop break, read at the mirror node
+tran 1n 6u
+meas tran before avg v(mirror) from=0.5u to=1u
+meas tran settled avg v(mirror) from=5u to=6u
+meas tran highest max v(mirror) from=1u to=6u
+meas tran lowest min v(mirror) from=1u to=6u
+let swing = abs(settled - before)
+let reach = max(abs(highest - before), abs(lowest - before))
+let overshoot_pct = 100 * (reach - swing) / swing
+print overshoot_pct
+.endc
+.end

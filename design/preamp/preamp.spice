@@ -1,0 +1,73 @@
+.include clockgen.spice
+
+.subckt preamp vdd vss inp inn drvp drvn outp outn clk
+xcore vdd vss inp inn drvp drvn outp outn clk mirror mirror preamp_core
+.ends
+
+.subckt preamp_core vdd vss inp inn drvp drvn outp outn clk mirror loadgate
+xclock clk ph1 ph1b ph2 ph2b vdd vss clockgen
+
+* bridge drive chopper
+xdpu drvp ph1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xdpd drvp ph2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xdnu drvn ph2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xdnd drvn ph1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+
+* constant-gm bias, xpa a replica of the input pair
+xpa replica replica vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22 l=1
+xpb nbias replica sbias vdd sky130_fd_pr__pfet_g5v0d10v5 w=88 l=1
+xrb vdd sbias vss sky130_fd_pr__res_xhigh_po w=1.41 l=22
+xna replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+xnb nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+xnc vbp nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2
+
+* start-up
+xsp start vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+xsn start nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1
+xss replica start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+
+* load reference
+xpr vbn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2
+xnr vbn vbn sref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
+xrr sref vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=60
+
+* tail and input pair, the pair's body at its source
+xt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=128 l=2
+xm1 an inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=180 l=1
+xm2 ap inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=180 l=1
+
+* fixed loads
+xlfn an vbn sfn vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8
+xlfp ap vbn sfp vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8
+xrsn sfn vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
+xrsp sfp vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
+
+* loads controlled by the common-mode loop
+xlcn an loadgate scn vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+xlcp ap loadgate scp vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+xrcn scn vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=20
+xrcp scp vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=20
+
+* gain resistors, their midpoint the common-mode sense
+xrlp ap cm vss sky130_fd_pr__res_xhigh_po w=1.41 l=28.5
+xrln cm an vss sky130_fd_pr__res_xhigh_po w=1.41 l=28.5
+
+* common-mode feedback
+xrdh vdd ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
+xrdl ref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
+xct ctail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2
+xcs vss cm ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+xcr mirror ref ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+xmd mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2
+
+* output chopper, nfets at L = 1 um so that .noise stays finite
+xo1n ap ph1 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+xo1p ap ph1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+xo2n an ph1 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+xo2p an ph1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+xo3n ap ph2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+xo3p ap ph2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+xo4n an ph2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+xo4p an ph2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+.ends
