@@ -1,0 +1,78 @@
+import argparse
+import itertools
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+SUPPLIES = (3.0, 3.3, 3.6)
+RESISTOR_CORNER = {"ss": "high", "ff": "low"}
+RESCAP = {"high": "res_high__cap_high", "low": "res_low__cap_low", "nom": "res_typical__cap_typical"}
+
+
+def header(process, temp, vdd):
+    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    resistor = RESISTOR_CORNER.get(process, "nom")
+    lines = [f"* {process}, {vdd} V, {temp} C"]
+    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    for name in (f"parameters_fet_{process}", f"parameters_res_{resistor}", f"parameters_cap_{resistor}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+                 "models_capacitors"):
+        lines.append(f".include {kit}/continuous/{name}.spice")
+    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/{RESCAP[resistor]}.spice", f".include {kit}/rescap/{RESCAP[resistor]}__lin.spice"]
+    lines += [f".temp {temp}", f".param vdd={vdd}", f".include {ROOT}/design/preamp/preamp.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def run(bench, case, out):
+    process, temp, vdd = case
+    folder = out / bench / f"{process}_{temp}_{vdd}"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "benches" / "preamp" / f"{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{header(process, temp, vdd)}{body}")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = len(re.findall(r"^Error", log, re.M))
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.M)}
+    return case, errors, figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run a preamp bench at every process, temperature and supply")
+    parser.add_argument("bench")
+    parser.add_argument("figures", help="comma-separated figure names that every run must print")
+    parser.add_argument("--out", default="build/studies/corner_sweep")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args()
+    wanted = arguments.figures.split(",")
+
+    cases = list(itertools.product(PROCESSES, TEMPERATURES, SUPPLIES))
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(lambda case: run(arguments.bench, case, Path(arguments.out)), cases))
+
+    failed = 0
+    for case, errors, figures in results:
+        missing = [name for name in wanted if name not in figures]
+        if errors or missing:
+            failed += 1
+            print(f"failed {case}: {errors} ngspice errors, missing {' '.join(missing) or 'nothing'}")
+    print(f"{arguments.bench}: {len(results) - failed} of {len(results)} runs clean")
+    for name in wanted:
+        values = [(figures[name], case) for case, errors, figures in results if name in figures]
+        if values:
+            low, high = min(values), max(values)
+            print(f"  {name} from {low[0]:.4g} at {low[1]} to {high[0]:.4g} at {high[1]}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -22,6 +22,10 @@ Pass the tests alone:
 
 `tansel signoff preamp` runs `signoff run signoff/preamp.toml` and shows its table. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which names every row, cell, bench, view and fault of the specification that is not met or not built yet.
 
+## Preamp
+
+design/preamp/preamp.spice is the preamp, sized by hand, and benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
+
 ## State
 
-The lookup tables (doc/lut.rst) and the clock generator netlist of the preamp (doc/preamp.rst) exist. The amplifier, choppers, benches and layout are not built yet. The sign-off configuration names the layout, schematic, LEF and symbol paths where they will be written, so its drc, lvs, pex, lef, rebuilt and spec checks fail on the missing files and stand open on their pending rows.
+The lookup tables and the preamp netlist with its benches exist, and every specification row built so far is met on the schematic at three corners. The layout is not built yet, so the drc, lvs, pex, lef and spec checks of signoff fail on the missing layout and stand open on their pending rows.
