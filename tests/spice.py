@@ -8,6 +8,14 @@ def library():
     return Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def run_deck(folder, name, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+
 def operating_points(folder, device, process, temp, length, biases, width=10):
     sign = -1 if device.startswith("pfet") else 1
     lines = ["single device operating points", f".lib {library()} {process}", f".temp {temp}"]
@@ -23,11 +31,7 @@ def operating_points(folder, device, process, temp, length, biases, width=10):
         prints.append(f"print {name}[id] {name}[gm] {name}[gds]")
     lines += [".control", "op", *prints, ".endc", ".end"]
 
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "op.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    result = run_deck(folder, "op.sp", lines)
     found = re.findall(r"@m\.xm(\d+)\.\S+\[(id|gm|gds)\] = (\S+)", result.stdout)
     assert result.returncode == 0 and len(found) == 3 * len(biases), result.stdout + result.stderr
     points = [{} for _ in biases]
@@ -51,11 +55,7 @@ def gate_capacitance(folder, device, process, temp, length, vgs, vds, width=10, 
         ".endc",
         ".end",
     ]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ac.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    result = run_deck(folder, "ac.sp", lines)
     found = re.findall(r"\) = (\S+)", result.stdout)
     assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
     return abs(float(found[0])) / width
