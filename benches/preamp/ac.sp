@@ -11,12 +11,10 @@ cn outn 0 1p
 xrep replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=20
 vrep replica 0 1
 
-* Find the operating point by a pseudo-transient of 10 ms alone. Newton, gmin and source
+* Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
 * stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
 * some hundred volts across it, and settle on false operating points or stop on an overflow.
-* The 10 ms let the 1 Gohm bias of the sense nodes settle.
 .option noopiter gminsteps=0 srcsteps=0
-.optran 1 0 0 1u 10m 0
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control

@@ -19,12 +19,10 @@ cnn drvn inn 120.3f
 cp outp 0 1p
 cn outn 0 1p
 
-* Find the operating point by a pseudo-transient of 10 ms alone. Newton, gmin and source
+* Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
 * stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
 * some hundred volts across it, and settle on false operating points or stop on an overflow.
-* The 10 ms let the 1 Gohm bias of the sense nodes settle.
 .option noopiter gminsteps=0 srcsteps=0
-.optran 1 0 0 1u 10m 0
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 .tran 0.1n 6u
 
