@@ -1,26 +1,15 @@
 import math
-import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CORNERS = {"tt": ("tt", "nom", 3.3, 27), "ss_hot": ("ss", "high", 3.0, 125), "ff_cold": ("ff", "low", 3.6, -40)}
+from corner_sweep import header
+
+CORNERS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", -40, 3.6)}
 CAPACITOR_DELTA = 0.369e-15
 BRIDGE = 2 * 120.3e-15
-
-
-def header(corner):
-    process, resistor, vdd, temp = CORNERS[corner]
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "continuous"
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    for name in (f"parameters_fet_{process}", f"parameters_res_{resistor}", f"parameters_cap_{resistor}",
-                 "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {kit / name}.spice")
-    lines += [f".temp {temp}", f".include {ROOT / 'design/preamp/preamp.spice'}"]
-    return lines, vdd
 
 
 def device(name, kind):
@@ -28,7 +17,8 @@ def device(name, kind):
 
 
 def operating_point(corner):
-    lines, vdd = header(corner)
+    process, temp, vdd = CORNERS[corner]
+    lines = [header(process, temp, vdd)]
     lines += [
         "xdut vdd 0 inp inn drvp drvn outp outn clk preamp", f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}",
         "vip inp 0 1.3 ac 0.5", "vin inn 0 1.3 ac -0.5", "cp outp 0 1p", "cn outn 0 1p",
