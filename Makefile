@@ -1,10 +1,17 @@
 TANSEL = python3 -m tansel.cli
 DEVICES = --device nfet_g5v0d10v5 --device pfet_g5v0d10v5
 
-.PHONY: lut lut-cases test studies
+.PHONY: lut lut-cases layout floorplan test studies
 
 lut:
 	$(TANSEL) lut build $(DEVICES) --corners tt,ss,ff,sf,fs
+
+layout:
+	$(TANSEL) layout preamp
+
+# the floorplan picture in doc/preamp.rst, rendered from the layout in batch
+floorplan: layout
+	python3 doc/figures/floorplan.py build/gds/preamp.gds doc/figures/preamp_floorplan.png
 
 # the reduced tables that the unit tests read
 lut-cases:

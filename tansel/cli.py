@@ -56,6 +56,18 @@ def lut_lookup(arguments):
     return 0
 
 
+def layout(arguments):
+    from tansel.layout import preamp
+
+    if arguments.block != "preamp":
+        known = "preamp"
+        raise TanselError(f"no layout generator for block '{arguments.block}'; the blocks with one are {known}")
+    written = preamp.layout_preamp(arguments.netlist, arguments.out, arguments.work, arguments.views)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="tansel")
@@ -82,6 +94,12 @@ def main(argv=None):
     lookup.add_argument("--width", type=float, default=10.0)
     lookup.add_argument("--fingers", type=int, default=1)
     lookup.add_argument("--folder", default="build/lut")
+    draw = commands.add_parser("layout", help="draw a block's layout and write build/gds/CELL.gds")
+    draw.add_argument("block")
+    draw.add_argument("--netlist", default="design/preamp/preamp.spice")
+    draw.add_argument("--out", default="build/gds")
+    draw.add_argument("--work", default="build/layout/preamp")
+    draw.add_argument("--views", default="build/views/preamp")
     arguments = parser.parse_args(argv)
     arguments.argv = argv
 
@@ -92,6 +110,8 @@ def main(argv=None):
             return lut_build(arguments)
         if arguments.command == "lut" and arguments.lut_command == "lookup":
             return lut_lookup(arguments)
+        if arguments.command == "layout":
+            return layout(arguments)
     except TanselError as error:
         print(f"tansel: {error}", file=sys.stderr)
         return 2

@@ -14,9 +14,12 @@ xdnu drvn ph2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xdnd drvn ph1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 
 * constant-gm bias, xpa a replica of the input pair
-xpa replica replica vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22 l=1
-xpb nbias replica sbias vdd sky130_fd_pr__pfet_g5v0d10v5 w=88 l=1
-xrb vdd sbias vss sky130_fd_pr__res_xhigh_po w=1.41 l=22
+* Devices of more than one finger give the finger's width and the finger count as m, as drawn,
+* because the kit's models are binned by finger width. xpa and xpb share one finger width
+* so that their ratio holds in every bin.
+xpa replica replica vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=1 m=2
+xpb nbias replica sbias vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=1 m=8
+xrb vdd sbias vss sky130_fd_pr__res_xhigh_po_1p41 l=22
 xna replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 xnb nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 xnc vbp nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
@@ -30,32 +33,32 @@ xss replica start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 * load reference
 xpr vbn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2
 xnr vbn vbn sref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
-xrr sref vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=60
+xrr sref vss vss sky130_fd_pr__res_xhigh_po_1p41 l=60
 
 * tail and input pair, the pair's body at its source
-xt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=128 l=2
-xm1 an inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=180 l=1
-xm2 ap inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=180 l=1
+xt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=16
+xm1 an inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=11.25 l=1 m=16
+xm2 ap inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=11.25 l=1 m=16
 
 * fixed loads
-xlfn an vbn sfn vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8
-xlfp ap vbn sfp vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8
-xrsn sfn vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
-xrsp sfp vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
+xlfn an vbn sfn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 m=2
+xlfp ap vbn sfp vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 m=2
+xrsn sfn vss vss sky130_fd_pr__res_xhigh_po_1p41 l=10
+xrsp sfp vss vss sky130_fd_pr__res_xhigh_po_1p41 l=10
 
 * loads controlled by the common-mode loop
 xlcn an loadgate scn vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
 xlcp ap loadgate scp vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-xrcn scn vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=20
-xrcp scp vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=20
+xrcn scn vss vss sky130_fd_pr__res_xhigh_po_1p41 l=20
+xrcp scp vss vss sky130_fd_pr__res_xhigh_po_1p41 l=20
 
 * gain resistors, their midpoint the common-mode sense
-xrlp ap cm vss sky130_fd_pr__res_xhigh_po w=1.41 l=28.5
-xrln cm an vss sky130_fd_pr__res_xhigh_po w=1.41 l=28.5
+xrlp ap cm vss sky130_fd_pr__res_xhigh_po_1p41 l=28.5
+xrln cm an vss sky130_fd_pr__res_xhigh_po_1p41 l=28.5
 
 * common-mode feedback
-xrdh vdd ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
-xrdl ref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
+xrdh vdd ref vss sky130_fd_pr__res_xhigh_po_0p35 l=130
+xrdl ref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130
 xct ctail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2
 xcs vss cm ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 xcr mirror ref ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
@@ -63,11 +66,11 @@ xmd mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2
 
 * output chopper, nfets at L = 1 um so that .noise stays finite
 xo1n ap ph1 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
-xo1p ap ph1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+xo1p ap ph1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=4
 xo2n an ph1 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
-xo2p an ph1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+xo2p an ph1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=4
 xo3n ap ph2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
-xo3p ap ph2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+xo3p ap ph2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=4
 xo4n an ph2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
-xo4p an ph2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+xo4p an ph2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=4
 .ends
