@@ -23,6 +23,11 @@ cn outn 0 1p
 * stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
 * some hundred volts across it, and settle on false operating points or stop on an overflow.
 .option noopiter gminsteps=0 srcsteps=0
+
+* Tighten the relative tolerance from 1e-3. With the default, the fingered schematic at ff_cold
+* took one step at a clock edge to a false state with the tail 0.6 V above vdd, held by the
+* tail's n-well diode, under signoff's HSPICE compatibility mode.
+.option reltol=1e-4
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 .tran 2n 20u
 

@@ -291,16 +291,25 @@ class Row:
     top: float = 0.0
     tracks: dict = field(default_factory=dict)
     drops: list = field(default_factory=list)
+    shields: list = field(default_factory=list)
 
 
-def route_row(canvas, row, channel_bottom):
+def route_row(canvas, row, channel_bottom, order=None):
     nets = []
-    for _, position, levels in row.drops:
-        pass
     for net, _, _ in row.drops:
         if net not in nets:
             nets.append(net)
-    row.tracks = {net: channel_bottom + 0.6 + index * PITCH for index, net in enumerate(nets)}
+    entries = order(nets) if order else [(net, False) for net in nets]
+    if sorted(net for net, shield in entries if not shield) != sorted(nets):
+        raise LayoutError(f"row {row.name}: the track order leaves out or repeats a net")
+    row.tracks = {}
+    row.shields = []
+    for index, (net, shield) in enumerate(entries):
+        level = channel_bottom + 0.6 + index * PITCH
+        if shield:
+            row.shields.append((net, level))
+        else:
+            row.tracks[net] = level
     spans = {}
     for net, position, levels in row.drops:
         track = row.tracks[net]
@@ -310,10 +319,17 @@ def route_row(canvas, row, channel_bottom):
         canvas.via3(position, track)
         low, high = spans.get(net, (position, position))
         spans[net] = (min(low, position), max(high, position))
-    return spans, channel_bottom + 0.6 + len(nets) * PITCH
+    return spans, channel_bottom + 0.6 + len(entries) * PITCH
 
 
 def draw_tracks(canvas, row, spans, spines):
+    left = min(low for low, _ in spans.values())
+    for net, level in row.shields:
+        if net not in spines:
+            raise LayoutError(f"row {row.name}: shield net {net} has no spine")
+        spines[net].levels.append(level)
+        canvas.via3(spines[net].x, level)
+        canvas.box("met4", left - 0.2, level - DROP / 2, spines[net].x + 0.2, level + DROP / 2)
     for net, (low, high) in spans.items():
         track = row.tracks[net]
         if net in spines:

@@ -13,13 +13,48 @@ PAIR_ROWS = ("ABBA", "BAAB")
 # floorplan, bottom to top; devices not named here are refused
 CLOCK_BAND = ("xclock.", "xdpu", "xdpd", "xdnu", "xdnd")
 RESISTOR_ROW = ("xrb", "xrr", "xrdh", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp", "xrsp")
-NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss", "xmd",
-            "xo1n", "xo3n", "xlcn", "xlfn", "xlfp", "xlcp", "xo2n", "xo4n")
-PMOS_ROW = ("xsp", "xpd", "xpr", "xpa", "xpb", "xct", "xcs", "xcr", "xo1p", "xo3p", "xt", "xo2p", "xo4p")
+NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss",
+            "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp")
+PMOS_ROW = ("xsp", "xpd", "xpr", "xpa", "xpb", "xo1p", "xo3p", "xt", "xo2p", "xo4p", "xct", "xcs", "xcr")
 ROW_WIDTH = 110.0
 
-FIRST_SPINES = ("inp", "inn", "tail", "an", "ap")
-LAST_SPINES = ("clk", "drvp", "drvn", "mirror", "loadgate")
+# Keep the amplifier's outputs and inputs in a symmetric group between supplies, and the
+# clock and drive nets apart from them, on spines and in every channel, so that their
+# couplings into an and ap match.
+SENSITIVE = ("an", "inp", "tail", "inn", "ap")
+OUTPUTS = ("outp", "outn")
+CLOCKS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "drvp", "drvn")
+SUPPLIES = ("vdd", "vss")
+
+
+def net_class(net):
+    if net in SENSITIVE:
+        return "sensitive"
+    if net in OUTPUTS:
+        return "outputs"
+    if net in CLOCKS or net.startswith("xclock."):
+        return "clocks"
+    if net in SUPPLIES:
+        return "supplies"
+    return "quiet"
+
+
+def track_order(nets):
+    groups = {name: [] for name in ("clocks", "supplies", "quiet", "outputs", "sensitive")}
+    for net in nets:
+        groups[net_class(net)].append(net)
+    groups["sensitive"].sort(key=SENSITIVE.index)
+    groups["outputs"].sort(key=OUTPUTS.index)
+    groups["clocks"].sort(key=lambda net: (net not in CLOCKS, CLOCKS.index(net) if net in CLOCKS else 0, net))
+    groups["quiet"].sort()
+    entries = []
+    for name in ("clocks", "supplies", "quiet", "outputs", "sensitive"):
+        if not groups[name]:
+            continue
+        if entries and name != "supplies" and not entries[-1][1] and net_class(entries[-1][0]) != "supplies":
+            entries.append(("vss", True))
+        entries += [(net, False) for net in groups[name]]
+    return entries
 
 
 def device_cell(device):
@@ -103,7 +138,7 @@ class Floorplan:
         return row
 
     def finish_row(self, row):
-        spans, channel_top = draw.route_row(self.canvas, row, row.top + CELL_GAP / 2)
+        spans, channel_top = draw.route_row(self.canvas, row, row.top + CELL_GAP / 2, track_order)
         row.spans = spans
         self.rows.append(row)
         self.y = channel_top + CELL_GAP
@@ -137,10 +172,16 @@ class Floorplan:
 
 
 def spine_order(nets):
-    first = [net for net in FIRST_SPINES if net in nets]
-    last = [net for net in LAST_SPINES if net in nets]
-    middle = sorted(net for net in nets if net not in first and net not in last)
-    return first + middle + last
+    sensitive = [net for net in SENSITIVE if net in nets]
+    order = ["vdd"] + sensitive + ["vss", "mirror", "loadgate"]
+    order += sorted(net for net in nets if net_class(net) == "quiet" and net not in order)
+    order += [net for net in OUTPUTS if net in nets]
+    clocks = [net for net, _ in track_order([net for net in nets if net_class(net) == "clocks"])]
+    order += clocks
+    missing = set(nets) - set(order)
+    if missing:
+        raise LayoutError(f"no spine place for {', '.join(sorted(missing))}")
+    return [net for net in order if net in nets]
 
 
 def build_core(layout, devices_list, ports, geometries, cells, pair):
@@ -211,7 +252,6 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
         draw_region_ring(canvas, kind, net, x0, y0, x1, y1, spines[net])
     canvas.box("dnwell", 0.2, deep_start + 0.2, deep_right - 0.2, deep_top - 0.2)
 
-    bottom = -1.0
     labels = {}
     pins = {}
     for net, spine in spines.items():
@@ -219,8 +259,6 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
             raise LayoutError(f"net {net} reaches its spine nowhere")
         low, high = min(spine.levels), max(spine.levels)
         if net in ports:
-            if net in ("mirror", "loadgate"):
-                low = bottom
             high = max(high + 1.0, low + 1.0)
             labels[net] = (spine.x, high - 0.3)
             pins[net] = (spine.x - draw.DROP / 2, low - 0.3, spine.x + draw.DROP / 2, high + 0.3)
@@ -237,7 +275,9 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
                         draw.nanometres(y1 + dy)) for net, (x0, y0, x1, y1) in pins.items()}
     for net, (x, y) in labels.items():
         canvas.label(net, x, y)
-    return core, spines, labels, pins, bottom + dy
+    # the level at which preamp joins mirror and loadgate, which both spines reach
+    joint = max(min(spines[net].levels) for net in ("mirror", "loadgate"))
+    return core, spines, labels, pins, joint + dy
 
 
 def draw_region_ring(canvas, kind, net, x0, y0, x1, y1, spine):
@@ -281,13 +321,15 @@ def build(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
             raise LayoutError(f"Magic's layout of {cell.name} holds no cell of that name")
         geometries[cell.name] = draw.read_geometry(layout, found)
 
-    core, spines, labels, pins, bottom = build_core(layout, devices_list, ports, geometries, cells, pair)
+    core, spines, labels, pins, joint = build_core(layout, devices_list, ports, geometries, cells, pair)
 
     top = layout.create_cell("preamp")
     top.insert(db.CellInstArray(core.cell_index(), db.Trans()))
     canvas = Canvas(layout, top)
-    mirror, loadgate = spines["mirror"], spines["loadgate"]
-    canvas.box("met3", mirror.x - draw.DROP / 2, bottom - 0.3, loadgate.x + draw.DROP / 2, bottom + 0.3)
+    mirror, loadgate = sorted((spines["mirror"], spines["loadgate"]), key=lambda spine: spine.x)
+    if abs(loadgate.x - mirror.x - PITCH) > 1e-6:
+        raise LayoutError("the mirror and loadgate spines are not neighbours")
+    canvas.box("met3", mirror.x - draw.DROP / 2, joint - 0.2, loadgate.x + draw.DROP / 2, joint + 0.2)
     for net in top_ports:
         if net not in labels:
             raise LayoutError(f"port {net} of preamp is not a port of preamp_core")
