@@ -10,7 +10,7 @@ LAYERS = [
 ]
 
 
-def render(gds, png, width=1200):
+def render(gds, png, width=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -398,7 +398,8 @@ def wire_pair_row(canvas, geometry, x, y, pattern, gates, drains, tail, dummies=
     span = bar_span(geometry, x)
     low, high = strips[0][1], strips[0][3]
     anchors = []
-    levels = {tail: 0.2, drains["A"]: 0.45, drains["B"]: 0.7}
+    # each drain bar lies next to its own device's gate bar, so the two cross couplings match
+    levels = {drains["B"]: 0.25, tail: 0.5, drains["A"]: 0.75}
     for net, fraction in levels.items():
         level = snap(low + (high - low) * fraction)
         for index, strip in enumerate(strips):
