@@ -292,6 +292,7 @@ class Row:
     tracks: dict = field(default_factory=dict)
     drops: list = field(default_factory=list)
     shields: list = field(default_factory=list)
+    spans: dict = field(default_factory=dict)
 
 
 def route_row(canvas, row, channel_bottom, order=None):

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -107,7 +106,6 @@ class Floorplan:
         self.geometries = geometries
         self.cells = cells
         self.rows = []
-        self.rings = []
         self.y = 0.0
         self.right = 0.0
 

@@ -6,7 +6,7 @@ TANSEL sizes, draws and signs off the first stage of a chopper-stabilised readou
 
 The machine needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout, xschem, and the sign-off command `signoff`, which the project needs and does not ship.
 
-Run the main job (install, lookup tables, sign-off of every block, tests) on a fresh machine:
+Run the main job on a fresh machine. It installs the package, builds the lookup tables and the preamp's layout from source, runs `signoff run signoff/preamp.toml` whole (DRC, LVS, extraction and every bench on the extracted netlist) and runs the tests:
 
     bash .ci/run
 
@@ -24,8 +24,8 @@ Pass the tests alone:
 
 ## Preamp
 
-design/preamp/preamp.spice is the preamp, sized by hand, and benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
+design/preamp/preamp.spice is the preamp, sized by hand. `tansel layout preamp` (also `make layout`) draws it with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
 
 ## State
 
-The lookup tables and the preamp netlist with its benches exist, and every specification row built so far is met on the schematic at three corners. The layout is not built yet, so the drc, lvs, pex, lef and spec checks of signoff fail on the missing layout and stand open on their pending rows.
+The lookup tables, the preamp netlist, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, and every specification row with a bench is met after extraction at tt, ss_hot and ff_cold, so `signoff run signoff/preamp.toml` ends in SIGNOFF OPEN. What stays open is listed in signoff/pending: the offset, psrr and cmrr benches, the committed symbol, the planted faults, the sizing, views and verify commands, the trim DAC, and the listed misses.
