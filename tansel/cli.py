@@ -57,11 +57,17 @@ def lut_lookup(arguments):
 
 
 def layout(arguments):
-    from tansel.layout import preamp
+    from tansel.layout import remove_outputs
 
     if arguments.block != "preamp":
-        known = "preamp"
-        raise TanselError(f"no layout generator for block '{arguments.block}'; the blocks with one are {known}")
+        raise TanselError(f"no layout generator for block '{arguments.block}'; the block with one is preamp")
+    try:
+        from tansel.layout import preamp
+    except ModuleNotFoundError as error:
+        if not (error.name or "").startswith("klayout"):
+            raise
+        remove_outputs(arguments.out, arguments.views)
+        raise TanselError("KLayout's Python module klayout.db is not installed") from None
     written = preamp.layout_preamp(arguments.netlist, arguments.out, arguments.work, arguments.views)
     for path in written:
         print(f"wrote {path}")

@@ -1,6 +1,7 @@
 import os
 import shutil
 import stat
+import sys
 
 import klayout.db as db
 import pytest
@@ -91,6 +92,20 @@ def test_magic_error_fails_the_run(tmp_path, monkeypatch, capsys, line):
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     assert run_layout(tmp_path) == 2
     assert line in capsys.readouterr().err
+    assert outputs(tmp_path) == []
+
+
+def test_missing_klayout_removes_stale_outputs(tmp_path, monkeypatch, capsys):
+    import tansel.layout
+
+    stale_outputs(tmp_path)
+    for name in ("klayout", "klayout.db"):
+        monkeypatch.setitem(sys.modules, name, None)
+    for name in ("preamp", "draw", "lef"):
+        monkeypatch.delitem(sys.modules, f"tansel.layout.{name}", raising=False)
+        monkeypatch.delattr(tansel.layout, name, raising=False)
+    assert run_layout(tmp_path) == 2
+    assert "klayout.db is not installed" in capsys.readouterr().err
     assert outputs(tmp_path) == []
 
 

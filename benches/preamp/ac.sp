@@ -15,7 +15,10 @@ vrep replica 0 1
 * stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
 * some hundred volts across it, and settle on false operating points or stop on an overflow.
 .option noopiter gminsteps=0 srcsteps=0
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
+* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
+* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
 
 .control
 op

@@ -1,23 +1,37 @@
 preamp with a fixed capacitive bridge, clock running at 500 kHz
+* xdut sees no imbalance and xone 1 g: each of its sense nodes gains 0.369 fF to one drive
+* line and loses it to the other. Both run in one transient from one operating point, because
+* a second operating point after an alter of the bridge could settle on a false state.
 xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xone vdd 0 inp1 inn1 drvp1 drvn1 outp1 outn1 clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 995n 2u)
 vcm common 0 1.3
 rbp inp common 1g
 rbn inn common 1g
+rbp1 inp1 common 1g
+rbn1 inn1 common 1g
 
 * hold the sense nodes at the common mode until 50 ns, as a switched sense bias would, so that
 * the operating point starts them at 1.3 V instead of where the power-up leaves them
 vhold hold 0 pulse({vdd} 0 50n 1n 1n 1 1)
 shp inp common hold 0 bias
 shn inn common hold 0 bias
+shp1 inp1 common hold 0 bias
+shn1 inn1 common hold 0 bias
 .model bias sw vt={vdd/2} ron=1k roff=1e16
 cpp drvp inp 120.3f
 cpn drvn inp 120.3f
 cnp drvp inn 120.3f
 cnn drvn inn 120.3f
+cpp1 drvp1 inp1 120.669f
+cpn1 drvn1 inp1 119.931f
+cnp1 drvp1 inn1 119.931f
+cnn1 drvn1 inn1 120.669f
 cp outp 0 1p
 cn outn 0 1p
+cp1 outp1 0 1p
+cn1 outn1 0 1p
 
 * Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
 * stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
@@ -28,27 +42,23 @@ cn outn 0 1p
 * took one step at a clock edge to a false state with the tail 0.6 V above vdd, held by the
 * tail's n-well diode, under signoff's HSPICE compatibility mode.
 .option reltol=1e-4
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
+* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
+* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(outp1)={vdd/2} v(outn1)={vdd/2}
+.nodeset v(xdut.xcore.sbias)={vdd} v(xone.xcore.sbias)={vdd}
 .tran 2n 20u
 
 .control
-
-* no imbalance, then 1 g: each sense node gains 0.369 fF to one drive line and loses it to the other
 run
 let difference = v(outp) - v(outn)
 meas tran zero avg difference from=10u to=20u
+let imbalanced = v(outp1) - v(outn1)
+meas tran one_g avg imbalanced from=10u to=20u
 let common = (v(inp) + v(inn)) / 2
 meas tran sense_cm_v avg common from=10u to=20u
-alter cpp = 120.669f
-alter cpn = 119.931f
-alter cnp = 119.931f
-alter cnn = 120.669f
-run
-let difference = v(outp) - v(outn)
-meas tran one_g avg difference from=10u to=20u
-let zero_g_mv = tran1.zero * 1e3
-let sensitivity_mv_per_g = (one_g - tran1.zero) * 1e3
-let sense_cm_v = tran1.sense_cm_v
+let zero_g_mv = zero * 1e3
+let sensitivity_mv_per_g = (one_g - zero) * 1e3
 print zero_g_mv sensitivity_mv_per_g sense_cm_v
 .endc
 .end

@@ -28,7 +28,10 @@ cn outn 0 1p
 * took one step at a clock edge to a false state with the tail 0.6 V above vdd, held by the
 * tail's n-well diode, under signoff's HSPICE compatibility mode.
 .option reltol=1e-4
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
+* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
+* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
 .tran 0.1n 6u
 
 .control

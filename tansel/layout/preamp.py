@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from tansel.layout import devices as generators
+from tansel.layout import remove_outputs
 from tansel.layout import draw, lef, netlist
 from tansel.layout.draw import CELL_GAP, PITCH, Canvas, LayoutError, Row, Spine
 
@@ -357,13 +358,6 @@ def build(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
             if partial.exists():
                 partial.unlink()
     return [target for _, target in written]
-
-
-def remove_outputs(out_folder, views_folder):
-    for name in ("preamp", "preamp_core"):
-        for path in (Path(out_folder) / f"{name}.gds", Path(views_folder) / f"{name}.lef"):
-            if path.exists():
-                path.unlink()
 
 
 def layout_preamp(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
