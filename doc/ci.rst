@@ -18,11 +18,13 @@ clone with an empty HOME, on a machine with 8 cores.
    * - install
      - 6 s
    * - lut
-     - 23 s
+     - 27 s
+   * - layout
+     - 2 s
    * - signoff preamp
-     - 1 s
+     - 240 s
    * - pytest
-     - 66 s
+     - 72 s
 
 The pytest step is mostly the second-source checks of doc/lut.rst, each of
 which loads the model library in a fresh ngspice run.
