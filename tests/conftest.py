@@ -1,3 +1,4 @@
+import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -18,4 +19,12 @@ def full_tables():
         command = [sys.executable, "-m", "tansel.cli", "lut", "build", "--device", "nfet_g5v0d10v5",
                    "--device", "pfet_g5v0d10v5", "--corners", "tt", "--out", str(folder)]
         subprocess.run(command, cwd=ROOT, check=True)
+    return folder
+
+
+def fake_tool(folder, name, body):
+    folder.mkdir(exist_ok=True)
+    tool = folder / name
+    tool.write_text("#!/bin/sh\n" + body)
+    tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
     return folder

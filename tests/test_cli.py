@@ -1,9 +1,10 @@
 import os
-import stat
 
 import pytest
 
 from tansel import cli
+
+from conftest import fake_tool
 
 
 def write_config(root, block="preamp"):
@@ -12,11 +13,7 @@ def write_config(root, block="preamp"):
 
 
 def fake_signoff(folder, status):
-    folder.mkdir()
-    tool = folder / "signoff"
-    tool.write_text(f"#!/bin/sh\necho \"$@\" > called\nexit {status}\n")
-    tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
-    return folder
+    return fake_tool(folder, "signoff", f"echo \"$@\" > called\nexit {status}\n")
 
 
 def test_unknown_block_is_refused(tmp_path):

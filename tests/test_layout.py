@@ -1,6 +1,4 @@
 import os
-import shutil
-import stat
 import sys
 
 import klayout.db as db
@@ -11,7 +9,7 @@ from tansel.errors import TanselError
 from tansel.layout import devices as generators
 from tansel.layout import netlist
 
-from conftest import ROOT
+from conftest import ROOT, fake_tool
 
 NETLIST = ROOT / "design" / "preamp" / "preamp.spice"
 PORTS = ("vdd", "vss", "inp", "inn", "drvp", "drvn", "outp", "outn", "clk")
@@ -36,11 +34,7 @@ def stale_outputs(root):
 
 
 def fake_magic(folder, line):
-    folder.mkdir()
-    tool = folder / "magic"
-    tool.write_text(f"#!/bin/sh\necho '{line}'\nexit 0\n")
-    tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
-    return folder
+    return fake_tool(folder, "magic", f"echo '{line}'\nexit 0\n")
 
 
 def fake_kit(root, monkeypatch):
@@ -213,8 +207,6 @@ def test_stripes_keep_the_length():
 
 
 def test_layout_writes_gds_and_lef(tmp_path):
-    if shutil.which("magic") is None:
-        pytest.skip("Magic is not on PATH")
     assert run_layout(tmp_path) == 0
     for path in ("gds/preamp.gds", "gds/preamp_core.gds", "views/preamp.lef", "views/preamp_core.lef"):
         assert (tmp_path / path).is_file(), path

@@ -1,17 +1,13 @@
 import os
 import re
-import stat
 import subprocess
 import sys
 
-from conftest import ROOT
+from conftest import ROOT, fake_tool
 
 
 def fake_ngspice(folder, body):
-    folder.mkdir()
-    tool = folder / "ngspice"
-    tool.write_text("#!/bin/sh\n" + body)
-    tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
+    fake_tool(folder, "ngspice", body)
     return dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", PDK_ROOT="/nokit")
 
 
