@@ -5,7 +5,7 @@ import klayout.db as db
 from tansel.errors import TanselError
 
 LAYERS = {
-    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "nwell": (64, 20), "dnwell": (64, 18), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20),
@@ -46,10 +46,8 @@ class Canvas:
         self.cell.shapes(self.indexes[layer]).insert(db.Box(x - half, y - half, x + half, y + half))
 
     def label(self, text, x, y):
-        self.cell.shapes(self.indexes["met3.label"]).insert(
-            db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
-        self.cell.shapes(self.indexes["met3.pin"]).insert(
-            db.Box(round((x - 0.2) * 1000), round((y - 0.2) * 1000), round((x + 0.2) * 1000), round((y + 0.2) * 1000)))
+        self.cell.shapes(self.indexes["met3.label"]).insert(db.Text(text, db.Trans(nanometres(x), nanometres(y))))
+        self.square("met3.pin", x, y, 0.4)
 
     def via1(self, x, y):
         self.square("via1", x, y, 0.15)
