@@ -1,13 +1,16 @@
 TANSEL = python3 -m tansel.cli
 DEVICES = --device nfet_g5v0d10v5 --device pfet_g5v0d10v5
 
-.PHONY: lut lut-cases layout floorplan test studies
+.PHONY: lut lut-cases layout structure floorplan test studies
 
 lut:
 	$(TANSEL) lut build $(DEVICES) --corners tt,ss,ff,sf,fs
 
 layout:
 	$(TANSEL) layout preamp
+
+structure:
+	$(TANSEL) structure preamp
 
 # the floorplan picture in doc/preamp.rst, rendered from the layout in batch
 floorplan: layout

@@ -3,7 +3,8 @@ CI
 
 .ci/run installs the package with its test extra, creates $HOME/.xschem,
 builds the fourteen lookup tables with ``make lut``, draws the preamp's layout
-from its netlist with ``make layout``, runs ``signoff run signoff/preamp.toml``
+from its netlist and checks its structure with ``make layout`` and ``make
+structure`` (the layout step), runs ``signoff run signoff/preamp.toml``
 whole, runs pytest and prints signoff/pending and the wall time of each step.
 The sign-off step checks DRC, LVS and the LEF abstract, extracts both cells and
 runs every bench on the extracted netlists at tt, ss_hot and ff_cold, which is

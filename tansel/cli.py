@@ -74,6 +74,21 @@ def layout(arguments):
     return 0
 
 
+def structure(arguments):
+    if arguments.block != "preamp":
+        raise TanselError(f"no layout structure check for block '{arguments.block}'; the block with one is preamp")
+    try:
+        from tansel.layout import structure as checks
+    except ModuleNotFoundError as error:
+        if not (error.name or "").startswith("klayout"):
+            raise
+        raise TanselError("KLayout's Python module klayout.db is not installed") from None
+    findings = checks.check(arguments.gds)
+    for finding in findings:
+        print(f"{'pass' if finding.passed else 'FAIL'} {finding.name}: {finding.detail}")
+    return 0 if all(finding.passed for finding in findings) else 1
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="tansel")
@@ -106,6 +121,9 @@ def main(argv=None):
     draw.add_argument("--out", default="build/gds")
     draw.add_argument("--work", default="build/layout/preamp")
     draw.add_argument("--views", default="build/views/preamp")
+    shape = commands.add_parser("structure", help="check a layout's deep n-well, p+ ring, common centroid and dummies")
+    shape.add_argument("block")
+    shape.add_argument("--gds", default="build/gds/preamp.gds")
     arguments = parser.parse_args(argv)
     arguments.argv = argv
 
@@ -118,6 +136,8 @@ def main(argv=None):
             return lut_lookup(arguments)
         if arguments.command == "layout":
             return layout(arguments)
+        if arguments.command == "structure":
+            return structure(arguments)
     except TanselError as error:
         print(f"tansel: {error}", file=sys.stderr)
         return 2

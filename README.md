@@ -24,7 +24,7 @@ Pass the tests alone:
 
 ## Preamp
 
-design/preamp/preamp.spice is the preamp, sized by hand. `tansel layout preamp` (also `make layout`) draws it with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
+design/preamp/preamp.spice is the preamp, sized by hand. `tansel layout preamp` (also `make layout`) draws it with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. `tansel structure preamp` (also `make structure`) checks the layout's deep n-well, its p+ ring, the input pair's common centroid and its dummies. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
 
 ## State
 
