@@ -28,4 +28,4 @@ design/preamp/preamp.spice is the preamp, sized by hand. `tansel layout preamp` 
 
 ## State
 
-The lookup tables, the preamp netlist, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, and every specification row with a bench is met after extraction at tt, ss_hot and ff_cold, so `signoff run signoff/preamp.toml` ends in SIGNOFF OPEN. What stays open is listed in signoff/pending: the offset, psrr and cmrr benches, the committed symbol, the planted faults, the sizing, views and verify commands, the trim DAC, and the listed misses.
+The lookup tables, the preamp netlist, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, and every specification row with a bench is met after extraction at tt, ss_hot and ff_cold, so `signoff run signoff/preamp.toml` ends in SIGNOFF OPEN. What stays open is listed in signoff/pending: the offset, psrr and cmrr benches, the committed symbol, the planted faults that are not built yet, the sizing, views and verify commands, the trim DAC, and the listed misses.
