@@ -64,3 +64,29 @@ def test_hand_checks_stop_on_garbled_ngspice_output(tmp_path):
                             text=True, env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "ngspice failed at tt" in result.stderr
+
+
+def currents(environment):
+    return subprocess.run([sys.executable, str(ROOT / "studies/preamp_currents.py")], capture_output=True,
+                          text=True, env=environment, cwd=ROOT)
+
+
+def test_currents_print_every_device(tmp_path):
+    body = "grep '^print @m' currents.sp | sed 's/^print \\(.*\\)$/\\1 = 1.5e-06/'\n"
+    result = currents(fake_ngspice(tmp_path / "bin", body))
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: line for line in result.stdout.splitlines()[1:]}
+    assert len(rows) == 34
+    assert rows["xm1"].split()[-4:] == ["1.50", "1.50", "1.5", "1.5"]
+
+
+def test_currents_stop_on_a_missing_device(tmp_path):
+    body = "grep '^print @m' currents.sp | grep -v xm2 | sed 's/^print \\(.*\\)$/\\1 = 1.5e-06/'\n"
+    result = currents(fake_ngspice(tmp_path / "bin", body))
+    assert result.returncode != 0
+    assert "ngspice failed at tt" in result.stderr
+
+
+def test_currents_stop_on_garbled_ngspice_output(tmp_path):
+    result = currents(fake_ngspice(tmp_path / "bin", "echo '@m.xdut.xcore.xm1.msky130[id] = what'\n"))
+    assert result.returncode != 0
