@@ -17,15 +17,15 @@ clone with an empty HOME, on a machine with 8 cores.
    * - Step
      - Wall time, 8 cores
    * - install
-     - 6 s
+     - 5 s
    * - lut
-     - 27 s
+     - 23 s
    * - layout
      - 2 s
    * - signoff preamp
-     - 240 s
+     - 215 s
    * - pytest
-     - 72 s
+     - 73 s
 
 The pytest step is mostly the second-source checks of doc/lut.rst, each of
 which loads the model library in a fresh ngspice run.
