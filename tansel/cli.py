@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import shutil
 import subprocess
 import sys
@@ -56,18 +57,25 @@ def lut_lookup(arguments):
     return 0
 
 
+def layout_module(name):
+    try:
+        return importlib.import_module(f"tansel.layout.{name}")
+    except ModuleNotFoundError as error:
+        if not (error.name or "").startswith("klayout"):
+            raise
+        raise TanselError("KLayout's Python module klayout.db is not installed") from None
+
+
 def layout(arguments):
     from tansel.layout import remove_outputs
 
     if arguments.block != "preamp":
         raise TanselError(f"no layout generator for block '{arguments.block}'; the block with one is preamp")
     try:
-        from tansel.layout import preamp
-    except ModuleNotFoundError as error:
-        if not (error.name or "").startswith("klayout"):
-            raise
+        preamp = layout_module("preamp")
+    except TanselError:
         remove_outputs(arguments.out, arguments.views)
-        raise TanselError("KLayout's Python module klayout.db is not installed") from None
+        raise
     written = preamp.layout_preamp(arguments.netlist, arguments.out, arguments.work, arguments.views)
     for path in written:
         print(f"wrote {path}")
@@ -77,13 +85,7 @@ def layout(arguments):
 def structure(arguments):
     if arguments.block != "preamp":
         raise TanselError(f"no layout structure check for block '{arguments.block}'; the block with one is preamp")
-    try:
-        from tansel.layout import structure as checks
-    except ModuleNotFoundError as error:
-        if not (error.name or "").startswith("klayout"):
-            raise
-        raise TanselError("KLayout's Python module klayout.db is not installed") from None
-    findings = checks.check(arguments.gds)
+    findings = layout_module("structure").check(arguments.gds)
     for finding in findings:
         print(f"{'pass' if finding.passed else 'FAIL'} {finding.name}: {finding.detail}")
     return 0 if all(finding.passed for finding in findings) else 1
