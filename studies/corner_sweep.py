@@ -30,11 +30,20 @@ def header(process, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
-def run(bench, case, out):
+def override(text, parameters):
+    for name, value in parameters:
+        pattern = re.compile(rf"^\.param {re.escape(name)}=\S+$", re.M)
+        if not pattern.search(text):
+            raise SystemExit(f"the bench has no line .param {name}=VALUE to override")
+        text = pattern.sub(f".param {name}={value}", text)
+    return text
+
+
+def run(bench, case, out, parameters=()):
     process, temp, vdd = case
     folder = out / bench / f"{process}_{temp}_{vdd}"
     folder.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / "benches" / "preamp" / f"{bench}.sp").read_text()
+    text = override((ROOT / "benches" / "preamp" / f"{bench}.sp").read_text(), parameters)
     title, body = text.split("\n", 1)
     (folder / "run.sp").write_text(f"{title}\n{header(process, temp, vdd)}{body}")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
@@ -52,12 +61,18 @@ def main():
     parser.add_argument("figures", help="comma-separated figure names that every run must print")
     parser.add_argument("--out", default="build/studies/corner_sweep")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace a .param line of the bench, such as vcm=1.4")
     arguments = parser.parse_args()
     wanted = arguments.figures.split(",")
+    parameters = [tuple(item.split("=", 1)) for item in arguments.param]
+    if any(len(pair) != 2 or not pair[1] for pair in parameters):
+        parser.error("each --param needs NAME=VALUE")
+    override((ROOT / "benches" / "preamp" / f"{arguments.bench}.sp").read_text(), parameters)
 
     cases = list(itertools.product(PROCESSES, TEMPERATURES, SUPPLIES))
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda case: run(arguments.bench, case, Path(arguments.out)), cases))
+        results = list(pool.map(lambda case: run(arguments.bench, case, Path(arguments.out), parameters), cases))
 
     failed = 0
     for case, errors, figures in results:

@@ -11,10 +11,14 @@ def fake_ngspice(folder, body):
     return dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", PDK_ROOT="/nokit")
 
 
-def sweep(tmp_path, environment, figures):
+def sweep_with(tmp_path, environment, figures, *options):
     command = [sys.executable, str(ROOT / "studies/corner_sweep.py"), "ac", figures, "--out", str(tmp_path / "out"),
-               "--jobs", "4"]
+               "--jobs", "4", *options]
     return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def sweep(tmp_path, environment, figures):
+    return sweep_with(tmp_path, environment, figures)
 
 
 def test_sweep_passes_when_every_run_prints_its_figures(tmp_path):
@@ -90,3 +94,17 @@ def test_currents_stop_on_a_missing_device(tmp_path):
 def test_currents_stop_on_garbled_ngspice_output(tmp_path):
     result = currents(fake_ngspice(tmp_path / "bin", "echo '@m.xdut.xcore.xm1.msky130[id] = what'\n"))
     assert result.returncode != 0
+
+
+def test_sweep_overrides_a_bench_parameter(tmp_path):
+    body = "grep -q '^.param vcm=1.4$' run.sp && echo 'gain_db = 19.5'\n"
+    result = sweep_with(tmp_path, fake_ngspice(tmp_path / "bin", body), "gain_db", "--param", "vcm=1.4")
+    assert result.returncode == 0, result.stdout
+    assert "45 of 45 runs clean" in result.stdout
+
+
+def test_sweep_refuses_a_parameter_the_bench_lacks(tmp_path):
+    result = sweep_with(tmp_path, fake_ngspice(tmp_path / "bin", "echo 'gain_db = 19.5'\n"), "gain_db",
+                        "--param", "nokit=1")
+    assert result.returncode != 0
+    assert "no line .param nokit=VALUE" in result.stderr

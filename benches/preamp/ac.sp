@@ -2,7 +2,8 @@ preamp differential gain and bandwidth, clock held in ph1
 xdut vdd 0 inp inn drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 {vdd}
-vcm common 0 1.3
+.param vcm=1.3
+vcm common 0 {vcm}
 vdiff diff 0 dc 0 ac 1
 eip inp common diff 0 0.5
 ein inn common diff 0 -0.5
