@@ -223,12 +223,14 @@ def wire_resistor(canvas, geometry, x, y, nets):
     end = bottoms[last] if last % 2 == 0 else tops[last]
     start = tops[0]
 
+    # with both ends at the top, each end's bar covers only its own side of the cell
+    shared = last % 2 == 1
+
     for net, pad, side in ((nets["a"], start, "left"), (nets["b"], end, "right")):
         middle = (pad[1] + pad[3]) / 2
         centre = (pad[0] + pad[2]) / 2
         canvas.box("met1", centre - 0.145, middle - 0.175, centre + 0.145, middle + 0.175)
         canvas.via1(centre, middle)
-        shared = len(tops) > 1 and last % 2 == 1
         if not shared:
             x0, x1 = span
         elif side == "left":
@@ -284,8 +286,6 @@ def allocate_drops(anchors, name):
 @dataclass
 class Row:
     name: str
-    items: list = field(default_factory=list)
-    y: float = 0.0
     top: float = 0.0
     tracks: dict = field(default_factory=dict)
     drops: list = field(default_factory=list)
@@ -318,10 +318,12 @@ def route_row(canvas, row, channel_bottom, order=None):
         canvas.via3(position, track)
         low, high = spans.get(net, (position, position))
         spans[net] = (min(low, position), max(high, position))
-    return spans, channel_bottom + 0.6 + len(entries) * PITCH
+    row.spans = spans
+    return channel_bottom + 0.6 + len(entries) * PITCH
 
 
-def draw_tracks(canvas, row, spans, spines):
+def draw_tracks(canvas, row, spines):
+    spans = row.spans
     left = min(low for low, _ in spans.values())
     for net, level in row.shields:
         if net not in spines:

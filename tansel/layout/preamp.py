@@ -129,7 +129,6 @@ class Floorplan:
             anchors_by_item.append((device.name, anchors))
             row.top = max(row.top, self.y + geometry.height)
             x += geometry.width + CELL_GAP
-        row.y = self.y
         for name, anchors in anchors_by_item:
             row.drops += draw.allocate_drops(anchors, name)
         self.right = max(self.right, x)
@@ -137,8 +136,7 @@ class Floorplan:
         return row
 
     def finish_row(self, row):
-        spans, channel_top = draw.route_row(self.canvas, row, row.top + CELL_GAP / 2, track_order)
-        row.spans = spans
+        channel_top = draw.route_row(self.canvas, row, row.top + CELL_GAP / 2, track_order)
         self.rows.append(row)
         self.y = channel_top + CELL_GAP
 
@@ -163,7 +161,6 @@ class Floorplan:
             anchors += draw.wire_pair_row(self.canvas, geometry, origin_x, origin_y, pattern, gates, drains, tail)
         top_ring = draw.shift(ring, origin_x, origin_y)
         anchors.append(draw.ring_bar(self.canvas, top_ring, tail, *draw.bar_span(geometry, origin_x)))
-        row.y = self.y
         row.top = origin_y + geometry.bbox[3]
         row.drops = draw.allocate_drops(anchors, "input pair")
         self.right = max(self.right, left + geometry.width)
@@ -245,7 +242,7 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
     spines = {net: Spine(net, left + index * PITCH) for index, net in enumerate(spine_order(spine_nets))}
 
     for row in plan.rows:
-        draw.draw_tracks(canvas, row, row.spans, spines)
+        draw.draw_tracks(canvas, row, spines)
 
     for kind, net, x0, y0, x1, y1 in rings:
         draw_region_ring(canvas, kind, net, x0, y0, x1, y1, spines[net])
