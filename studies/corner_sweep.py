@@ -30,6 +30,13 @@ def header(process, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
+def run_deck(folder, name, text):
+    # one thread and signoff's HSPICE compatibility, as signoff runs its benches
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    (Path(folder) / name).write_text(text)
+    return subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+
+
 def override(text, parameters):
     for name, value in parameters:
         pattern = re.compile(rf"^\.param {re.escape(name)}=\S+$", re.M)
@@ -45,9 +52,7 @@ def run(bench, case, out, parameters=()):
     folder.mkdir(parents=True, exist_ok=True)
     text = override((ROOT / "benches" / "preamp" / f"{bench}.sp").read_text(), parameters)
     title, body = text.split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{header(process, temp, vdd)}{body}")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_deck(folder, "run.sp", f"{title}\n{header(process, temp, vdd)}{body}")
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     errors = len(re.findall(r"^Error", log, re.M))

@@ -1,10 +1,9 @@
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from corner_sweep import header
+from corner_sweep import header, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -27,9 +26,7 @@ def currents(corner, devices):
     lines += [f"print {probe(device, parameter)}" for device in devices for parameter in ("id", "gm")]
     lines += [".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        Path(folder, "currents.sp").write_text("device currents\n" + "\n".join(lines) + "\n")
-        result = subprocess.run(["ngspice", "-b", "currents.sp"], cwd=folder, capture_output=True, text=True)
+        result = run_deck(folder, "currents.sp", "device currents\n" + "\n".join(lines) + "\n")
     found = {(name, parameter): abs(float(value)) for name, parameter, value in
              re.findall(r"@m\.xdut\.xcore\.(\S+)\.msky130\S+\[(id|gm)\] = (\S+)", result.stdout)}
     if result.returncode != 0 or len(found) != 2 * len(devices):

@@ -1,11 +1,9 @@
 import math
 import re
-import subprocess
 import sys
 import tempfile
-from pathlib import Path
 
-from corner_sweep import header
+from corner_sweep import header, run_deck
 
 CORNERS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", -40, 3.6)}
 CAPACITOR_DELTA = 0.369e-15
@@ -33,9 +31,7 @@ def operating_point(corner):
     lines += ["print 1 / abs(i(vreplica))", "ac lin 1 10k 10k", "print mag(v(outp) - v(outn))", ".endc", ".end"]
 
     with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        Path(folder, "hand.sp").write_text("hand checks\n" + "\n".join(lines) + "\n")
-        result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True)
+        result = run_deck(folder, "hand.sp", "hand checks\n" + "\n".join(lines) + "\n")
     values = {(name, parameter): float(value) for name, parameter, value in
               re.findall(r"@m\.xdut\.xcore\.(\w+)\.\S+\[(\w+)\] = (\S+)", result.stdout)}
     gain = re.search(r"mag\(v\(outp\) - v\(outn\)\) = (\S+)", result.stdout)
