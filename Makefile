@@ -1,10 +1,20 @@
 TANSEL = python3 -m tansel.cli
 DEVICES = --device nfet_g5v0d10v5 --device pfet_g5v0d10v5
 
-.PHONY: lut lut-cases layout structure floorplan test studies
+.PHONY: lut lut-cases size update predict layout structure floorplan test studies
 
 lut:
 	$(TANSEL) lut build $(DEVICES) --corners tt,ss,ff,sf,fs
+
+size:
+	$(TANSEL) size preamp --spec specs/preamp.toml
+
+# the committed netlist and schematic are refreshed only on request, so that signoff's rebuilt check compares them
+update:
+	cp build/design/preamp/preamp.spice build/design/preamp/preamp.sch build/design/preamp/clockgen.sym design/preamp/
+
+predict:
+	$(TANSEL) predict preamp
 
 layout:
 	$(TANSEL) layout preamp

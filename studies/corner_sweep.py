@@ -2,39 +2,24 @@ import argparse
 import itertools
 import os
 import re
-import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tansel.spice import Corner, corner_header, run_deck  # noqa: E402
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.0, 3.3, 3.6)
 RESISTOR_CORNER = {"ss": "high", "ff": "low"}
-RESCAP = {"high": "res_high__cap_high", "low": "res_low__cap_low", "nom": "res_typical__cap_typical"}
 
 
 def header(process, temp, vdd):
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
-    resistor = RESISTOR_CORNER.get(process, "nom")
-    lines = [f"* {process}, {vdd} V, {temp} C"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    for name in (f"parameters_fet_{process}", f"parameters_res_{resistor}", f"parameters_cap_{resistor}",
-                 "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
-                 "models_capacitors"):
-        lines.append(f".include {kit}/continuous/{name}.spice")
-    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/{RESCAP[resistor]}.spice", f".include {kit}/rescap/{RESCAP[resistor]}__lin.spice"]
-    lines += [f".temp {temp}", f".param vdd={vdd}", f".include {ROOT}/design/preamp/preamp.spice"]
-    return "\n".join(lines) + "\n"
-
-
-def run_deck(folder, name, text):
-    # one thread and signoff's HSPICE compatibility, as signoff runs its benches
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    (Path(folder) / name).write_text(text)
-    return subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    corner = Corner(f"{process}_{temp}_{vdd}", process, temp, vdd, RESISTOR_CORNER.get(process, "nom"))
+    return corner_header(corner, ROOT / "design" / "preamp" / "preamp.spice")
 
 
 def override(text, parameters):

@@ -91,6 +91,45 @@ def structure(arguments):
     return 0 if all(finding.passed for finding in findings) else 1
 
 
+def size(arguments):
+    from tansel.size import run, write
+
+    if arguments.block != "preamp":
+        raise TanselError(f"no sizing for block '{arguments.block}' yet; the block with one is preamp")
+    generator = f"tansel size {arguments.block} --spec {arguments.spec}"
+    run.size_preamp(arguments.spec, arguments.limits, arguments.lut, arguments.out, arguments.clockgen, generator)
+    for name in ("preamp.spice", "preamp.sch", "sizing.md", "prediction.json"):
+        print(f"wrote {Path(arguments.out) / name}")
+
+    # the check run prints and records; the prediction test is what judges it
+    comparisons = run.check_design(arguments.out, arguments.benches, arguments.limits)
+    with open(Path(arguments.out) / "sizing.md", "a") as report:
+        report.write(write.check_section(comparisons))
+    print_comparisons(comparisons)
+    return 0
+
+
+def print_comparisons(comparisons):
+    print(f"     {'item':8} {'quantity':10} {'predicted':>11} {'simulated':>11} {'unit':8} {'error':>10}")
+    for comparison in comparisons:
+        print(comparison.line())
+
+
+def predict(arguments):
+    from tansel.size import run
+
+    if arguments.block != "preamp":
+        raise TanselError(f"no prediction test for block '{arguments.block}'; the block with one is preamp")
+    comparisons = run.check_design(arguments.design, arguments.benches, arguments.limits)
+    print_comparisons(comparisons)
+    failed = sorted({comparison.item for comparison in comparisons if not comparison.passed})
+    if failed:
+        print(f"prediction test FAIL: {', '.join(failed)}")
+        return 1
+    print("prediction test pass")
+    return 0
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="tansel")
@@ -126,6 +165,19 @@ def main(argv=None):
     shape = commands.add_parser("structure", help="check a layout's deep n-well, p+ ring, common centroid and dummies")
     shape.add_argument("block")
     shape.add_argument("--gds", default="build/gds/preamp.gds")
+    sizing = commands.add_parser("size", help="size a block from its spec file and the lookup tables")
+    sizing.add_argument("block")
+    sizing.add_argument("--spec", default="specs/preamp.toml")
+    sizing.add_argument("--limits", default="signoff/preamp.limits.toml")
+    sizing.add_argument("--lut", default="build/lut")
+    sizing.add_argument("--out", default="build/design/preamp")
+    sizing.add_argument("--clockgen", default="design/preamp/clockgen.spice")
+    sizing.add_argument("--benches", default="benches/preamp")
+    prediction = commands.add_parser("predict", help="simulate the sized netlist at tt and hold it to the prediction")
+    prediction.add_argument("block")
+    prediction.add_argument("--design", default="build/design/preamp")
+    prediction.add_argument("--limits", default="signoff/preamp.limits.toml")
+    prediction.add_argument("--benches", default="benches/preamp")
     arguments = parser.parse_args(argv)
     arguments.argv = argv
 
@@ -140,6 +192,10 @@ def main(argv=None):
             return layout(arguments)
         if arguments.command == "structure":
             return structure(arguments)
+        if arguments.command == "size":
+            return size(arguments)
+        if arguments.command == "predict":
+            return predict(arguments)
     except TanselError as error:
         print(f"tansel: {error}", file=sys.stderr)
         return 2

@@ -112,12 +112,12 @@ class Table:
             raise OffGridLength(f"L = {length:g} um is not on the table's grid ({grid} um)")
         return int(matches[0])
 
-    def curves(self, length, vds, vsb):
+    def curves(self, length, vds, vsb, names=QUANTITIES):
         index = self.length_index(length)
         d0, d1, dw = bracket(self.vds, vds, "VDS")
         b0, b1, bw = bracket(self.vsb, vsb, "VSB")
         curves = {}
-        for name in QUANTITIES:
+        for name in names:
             data = self.arrays[name][index]
             logarithmic = name in LOG_INTERPOLATED
             at_b0 = blend(data[b0, d0], data[b0, d1], dw, logarithmic)

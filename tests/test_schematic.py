@@ -1,0 +1,105 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tansel.errors import TanselError
+from tansel.layout import netlist
+from tansel.size.schematic import write_schematic
+
+from conftest import CASES, ROOT
+
+NETLIST = ROOT / "design" / "preamp" / "preamp.spice"
+CLOCKGEN = ROOT / "design" / "preamp" / "clockgen.spice"
+GENERATOR = "tansel size preamp --spec specs/preamp.toml"
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def xschem_netlist(folder, home):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    rcfile = kit_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    assert rcfile.is_file(), f"the PDK's xschemrc {rcfile} is missing"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home), PDK_ROOT=str(kit_root()), PDK="sky130A")
+
+    # run in the schematic's folder: xschem finds clockgen.sym relative to its working directory
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set top_is_subckt 1",
+               "-o", str(folder), "--netlist_filename", "preamp.spice", "preamp.sch"]
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=60)
+    messages = result.stdout + result.stderr
+    assert result.returncode == 0, messages
+    assert "warning" not in messages.lower() and "error" not in messages.lower(), messages
+    return folder / "preamp.spice"
+
+
+def by_name(devices, prefix=""):
+    def local(text):
+        return text[len(prefix):] if text.startswith(prefix) else text
+
+    return {local(device.name): (device.model, {terminal: local(net) for terminal, net in device.nets.items()},
+                                 device.w, device.l, device.fingers)
+            for device in devices}
+
+
+def test_xschem_netlists_the_sized_devices(tmp_path):
+    folder = tmp_path / "schematic"
+    written = write_schematic(NETLIST, folder, GENERATOR)
+    assert sorted(path.name for path in written) == ["clockgen.sym", "preamp.sch"]
+    assert sorted(path.name for path in folder.iterdir()) == ["clockgen.sym", "preamp.sch"]
+    for path in written:
+        assert path.read_text().splitlines()[0] == f"v {{xschem version=3.4.7 file_version=1.2 made by: {GENERATOR}"
+
+    shutil.copyfile(CLOCKGEN, folder / "clockgen.spice")
+    output = xschem_netlist(folder, tmp_path / "home")
+    text = output.read_text()
+    assert "IS MISSING" not in text, text
+    assert "\n.subckt preamp vdd vss inp inn drvp drvn outp outn clk\n" in text
+
+    # the wrapper's instance xcore disappears in the drawing, one level deep
+    expected = by_name(netlist.flatten(netlist.parse(NETLIST), "preamp"), "xcore.")
+    drawn = by_name(netlist.flatten(netlist.parse(output), "preamp"))
+    assert sorted(drawn) == sorted(expected)
+    for name, device in expected.items():
+        assert drawn[name] == device, name
+    assert drawn["xlcn"][1]["g"] == "mirror"
+    assert drawn["xclock.xo1.xp"][1]["d"] == "ph1"
+
+
+def test_generator_braces_are_escaped(tmp_path):
+    write_schematic(NETLIST, tmp_path, "make {schematic}")
+    assert (tmp_path / "preamp.sch").read_text().splitlines()[0].endswith(r"made by: make \{schematic\}")
+
+
+def assert_nothing_written(folder):
+    assert not (folder / "preamp.sch").exists()
+    assert not list(folder.parent.rglob("*.partial"))
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(TanselError, match="not found"):
+        write_schematic(tmp_path / "absent.spice", tmp_path / "out", GENERATOR)
+    assert_nothing_written(tmp_path / "out")
+
+
+def test_netlist_without_core_is_refused(tmp_path):
+    with pytest.raises(TanselError, match="no subcircuit 'preamp_core'"):
+        write_schematic(CASES / "schematic" / "no_core.spice", tmp_path / "out", GENERATOR)
+    assert_nothing_written(tmp_path / "out")
+
+
+def test_unknown_model_is_refused(tmp_path):
+    with pytest.raises(TanselError, match="xcm: no xschem symbol for the model 'sky130_fd_pr__cap_mim_m3_1'"):
+        write_schematic(CASES / "schematic" / "unknown_model.spice", tmp_path / "out", GENERATOR)
+    assert_nothing_written(tmp_path / "out")
+
+
+def test_missing_kit_symbol_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(TanselError, match="xschem symbol .* is missing"):
+        write_schematic(NETLIST, tmp_path / "out", GENERATOR)
+    assert_nothing_written(tmp_path / "out")
