@@ -18,8 +18,6 @@ def gain_limit():
     return next(row["min"] for row in limits["spec"] if row["name"] == "gain")
 
 
-@pytest.mark.xfail(strict=True, reason="miss:crossing_gain_ff_hot in signoff/pending: the output common mode "
-                                       "rises above vdd/2 and the input pair nears triode at ff, 125 C, 3.6 V")
 def test_gain_holds_at_fast_hot_high_supply(tmp_path):
     case, errors, figures = corner_sweep.run("ac", ("ff", 125, 3.6), tmp_path)
     assert errors == 0 and "gain_db" in figures

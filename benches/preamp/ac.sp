@@ -9,7 +9,7 @@ eip inp common diff 0 0.5
 ein inn common diff 0 -0.5
 cp outp 0 1p
 cn outn 0 1p
-xrep replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=20
+xrep replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=18.95
 vrep replica 0 1
 
 * Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source

@@ -8,16 +8,16 @@ eip inp common diff 0 0.5
 ein inn common diff 0 -0.5
 cp outp 0 1p
 cn outn 0 1p
-xrep replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=20
+xrep replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=18.95
 vrep replica 0 1
 
 * The kit's res_xhigh_po body is a behavioural resistor, which .noise treats as noiseless.
 * Give each resistor body in the signal path its thermal noise back: an ideal resistor of the
 * body's value beside a conductance of minus that value adds 4kT/R of noise current and nothing else.
 * Replicas of the three sizes read the value at the corner.
-xrepgain gainsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=28.5
+xrepgain gainsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=26.5
 vrepgain gainsize 0 1
-xrepfixed fixedsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=10
+xrepfixed fixedsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=9.45
 vrepfixed fixedsize 0 1
 rnoiselp xdut.xcore.ap xdut.xcore.cm 40k
 gnoiselp xdut.xcore.ap xdut.xcore.cm xdut.xcore.ap xdut.xcore.cm -25u

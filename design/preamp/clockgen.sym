@@ -1,0 +1,38 @@
+v {xschem version=3.4.7 file_version=1.2 made by: tansel size preamp --spec specs/preamp.toml
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist clockgen"
+template="name=x1"
+spice_primitive=true
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
+L 4 -80 0 -60 0 {}
+T {clk} -55 -6 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=ph1 dir=out}
+L 4 80 0 60 0 {}
+T {ph1} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=ph1b dir=out}
+L 4 80 20 60 20 {}
+T {ph1b} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=ph2 dir=out}
+L 4 80 40 60 40 {}
+T {ph2} 55 34 0 1 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=ph2b dir=out}
+L 4 80 60 60 60 {}
+T {ph2b} 55 54 0 1 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
+L 4 -80 20 -60 20 {}
+T {vdd} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
+L 4 -80 40 -60 40 {}
+T {vss} -55 34 0 0 0.2 0.2 {}
+T {@symname} 0 85 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 -45 0 0 0.3 0.3 {hcenter=true}
