@@ -169,7 +169,7 @@ def test_unreadable_value_is_refused(tmp_path, value):
 
 def test_preamp_netlist_flattens():
     devices = {device.name: device for device in real_devices()}
-    assert len(devices) == 78
+    assert len(devices) == 79
     inverter = devices["xclock.xin.xp"]
     assert (inverter.w, inverter.l) == (2.0, 0.5)
 

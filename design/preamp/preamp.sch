@@ -181,65 +181,70 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1970 0 0 {name=xrdl spiceprefix="" mo
 C {devices/lab_pin.sym} 600 2000 0 0 {name=l123 lab=ref}
 C {devices/lab_pin.sym} 600 1940 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 580 1970 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1970 0 0 {name=xct spiceprefix="" model=pfet_g5v0d10v5 W=7.95 L=2 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 860 2000 0 1 {name=l126 lab=ctail}
-C {devices/lab_pin.sym} 820 1970 0 0 {name=l127 lab=vbp}
-C {devices/lab_pin.sym} 860 1940 0 1 {name=l128 lab=vdd}
-C {devices/lab_pin.sym} 860 1970 0 1 {name=l129 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 1970 0 0 {name=xcs spiceprefix="" model=pfet_g5v0d10v5 W=7.85 L=4 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 1100 2000 0 1 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 1060 1970 0 0 {name=l131 lab=cm}
-C {devices/lab_pin.sym} 1100 1940 0 1 {name=l132 lab=ctail}
-C {devices/lab_pin.sym} 1100 1970 0 1 {name=l133 lab=ctail}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 1970 0 0 {name=xcr spiceprefix="" model=pfet_g5v0d10v5 W=7.85 L=4 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 1340 2000 0 1 {name=l134 lab=mirror}
-C {devices/lab_pin.sym} 1300 1970 0 0 {name=l135 lab=ref}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1970 0 0 {name=xcref spiceprefix="" model=nfet_g5v0d10v5 W=6.5 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
+C {devices/lab_pin.sym} 860 1940 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 820 1970 0 0 {name=l127 lab=ref}
+C {devices/lab_pin.sym} 860 2000 0 1 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 860 1970 0 1 {name=l129 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 1970 0 0 {name=xct spiceprefix="" model=pfet_g5v0d10v5 W=7.95 L=2 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
+C {devices/lab_pin.sym} 1100 2000 0 1 {name=l130 lab=ctail}
+C {devices/lab_pin.sym} 1060 1970 0 0 {name=l131 lab=vbp}
+C {devices/lab_pin.sym} 1100 1940 0 1 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 1100 1970 0 1 {name=l133 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 1970 0 0 {name=xcs spiceprefix="" model=pfet_g5v0d10v5 W=7.85 L=4 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
+C {devices/lab_pin.sym} 1340 2000 0 1 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 1300 1970 0 0 {name=l135 lab=cm}
 C {devices/lab_pin.sym} 1340 1940 0 1 {name=l136 lab=ctail}
 C {devices/lab_pin.sym} 1340 1970 0 1 {name=l137 lab=ctail}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1970 0 0 {name=xmd spiceprefix="" model=nfet_g5v0d10v5 W=1.2 L=2 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 1580 1940 0 1 {name=l138 lab=mirror}
-C {devices/lab_pin.sym} 1540 1970 0 0 {name=l139 lab=mirror}
-C {devices/lab_pin.sym} 1580 2000 0 1 {name=l140 lab=vss}
-C {devices/lab_pin.sym} 1580 1970 0 1 {name=l141 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 1970 0 0 {name=xcr spiceprefix="" model=pfet_g5v0d10v5 W=7.85 L=4 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
+C {devices/lab_pin.sym} 1580 2000 0 1 {name=l138 lab=mirror}
+C {devices/lab_pin.sym} 1540 1970 0 0 {name=l139 lab=ref}
+C {devices/lab_pin.sym} 1580 1940 0 1 {name=l140 lab=ctail}
+C {devices/lab_pin.sym} 1580 1970 0 1 {name=l141 lab=ctail}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1970 0 0 {name=xmd spiceprefix="" model=nfet_g5v0d10v5 W=1.2 L=2 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
+C {devices/lab_pin.sym} 1820 1940 0 1 {name=l142 lab=mirror}
+C {devices/lab_pin.sym} 1780 1970 0 0 {name=l143 lab=mirror}
+C {devices/lab_pin.sym} 1820 2000 0 1 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 1820 1970 0 1 {name=l145 lab=vss}
 T {output chopper, nfets at L = 1 um or more so that .noise stays finite} 300 2100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 2180 0 0 {name=xo1n spiceprefix="" model=nfet_g5v0d10v5 W=10.1 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 380 2150 0 1 {name=l142 lab=ap}
-C {devices/lab_pin.sym} 340 2180 0 0 {name=l143 lab=ph1}
-C {devices/lab_pin.sym} 380 2210 0 1 {name=l144 lab=outp}
-C {devices/lab_pin.sym} 380 2180 0 1 {name=l145 lab=vss}
+C {devices/lab_pin.sym} 380 2150 0 1 {name=l146 lab=ap}
+C {devices/lab_pin.sym} 340 2180 0 0 {name=l147 lab=ph1}
+C {devices/lab_pin.sym} 380 2210 0 1 {name=l148 lab=outp}
+C {devices/lab_pin.sym} 380 2180 0 1 {name=l149 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2180 0 0 {name=xo1p spiceprefix="" model=pfet_g5v0d10v5 W=4.05 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 620 2210 0 1 {name=l146 lab=ap}
-C {devices/lab_pin.sym} 580 2180 0 0 {name=l147 lab=ph1b}
-C {devices/lab_pin.sym} 620 2150 0 1 {name=l148 lab=outp}
-C {devices/lab_pin.sym} 620 2180 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 620 2210 0 1 {name=l150 lab=ap}
+C {devices/lab_pin.sym} 580 2180 0 0 {name=l151 lab=ph1b}
+C {devices/lab_pin.sym} 620 2150 0 1 {name=l152 lab=outp}
+C {devices/lab_pin.sym} 620 2180 0 1 {name=l153 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 2180 0 0 {name=xo2n spiceprefix="" model=nfet_g5v0d10v5 W=10.1 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 860 2150 0 1 {name=l150 lab=an}
-C {devices/lab_pin.sym} 820 2180 0 0 {name=l151 lab=ph1}
-C {devices/lab_pin.sym} 860 2210 0 1 {name=l152 lab=outn}
-C {devices/lab_pin.sym} 860 2180 0 1 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 860 2150 0 1 {name=l154 lab=an}
+C {devices/lab_pin.sym} 820 2180 0 0 {name=l155 lab=ph1}
+C {devices/lab_pin.sym} 860 2210 0 1 {name=l156 lab=outn}
+C {devices/lab_pin.sym} 860 2180 0 1 {name=l157 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 2180 0 0 {name=xo2p spiceprefix="" model=pfet_g5v0d10v5 W=4.05 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 1100 2210 0 1 {name=l154 lab=an}
-C {devices/lab_pin.sym} 1060 2180 0 0 {name=l155 lab=ph1b}
-C {devices/lab_pin.sym} 1100 2150 0 1 {name=l156 lab=outn}
-C {devices/lab_pin.sym} 1100 2180 0 1 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 1100 2210 0 1 {name=l158 lab=an}
+C {devices/lab_pin.sym} 1060 2180 0 0 {name=l159 lab=ph1b}
+C {devices/lab_pin.sym} 1100 2150 0 1 {name=l160 lab=outn}
+C {devices/lab_pin.sym} 1100 2180 0 1 {name=l161 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 2180 0 0 {name=xo3n spiceprefix="" model=nfet_g5v0d10v5 W=10.1 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 1340 2150 0 1 {name=l158 lab=ap}
-C {devices/lab_pin.sym} 1300 2180 0 0 {name=l159 lab=ph2}
-C {devices/lab_pin.sym} 1340 2210 0 1 {name=l160 lab=outn}
-C {devices/lab_pin.sym} 1340 2180 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 1340 2150 0 1 {name=l162 lab=ap}
+C {devices/lab_pin.sym} 1300 2180 0 0 {name=l163 lab=ph2}
+C {devices/lab_pin.sym} 1340 2210 0 1 {name=l164 lab=outn}
+C {devices/lab_pin.sym} 1340 2180 0 1 {name=l165 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 2180 0 0 {name=xo3p spiceprefix="" model=pfet_g5v0d10v5 W=4.05 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 1580 2210 0 1 {name=l162 lab=ap}
-C {devices/lab_pin.sym} 1540 2180 0 0 {name=l163 lab=ph2b}
-C {devices/lab_pin.sym} 1580 2150 0 1 {name=l164 lab=outn}
-C {devices/lab_pin.sym} 1580 2180 0 1 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 1580 2210 0 1 {name=l166 lab=ap}
+C {devices/lab_pin.sym} 1540 2180 0 0 {name=l167 lab=ph2b}
+C {devices/lab_pin.sym} 1580 2150 0 1 {name=l168 lab=outn}
+C {devices/lab_pin.sym} 1580 2180 0 1 {name=l169 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2180 0 0 {name=xo4n spiceprefix="" model=nfet_g5v0d10v5 W=10.1 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 1820 2150 0 1 {name=l166 lab=an}
-C {devices/lab_pin.sym} 1780 2180 0 0 {name=l167 lab=ph2}
-C {devices/lab_pin.sym} 1820 2210 0 1 {name=l168 lab=outp}
-C {devices/lab_pin.sym} 1820 2180 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 1820 2150 0 1 {name=l170 lab=an}
+C {devices/lab_pin.sym} 1780 2180 0 0 {name=l171 lab=ph2}
+C {devices/lab_pin.sym} 1820 2210 0 1 {name=l172 lab=outp}
+C {devices/lab_pin.sym} 1820 2180 0 1 {name=l173 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2040 2180 0 0 {name=xo4p spiceprefix="" model=pfet_g5v0d10v5 W=4.05 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult"}
-C {devices/lab_pin.sym} 2060 2210 0 1 {name=l170 lab=an}
-C {devices/lab_pin.sym} 2020 2180 0 0 {name=l171 lab=ph2b}
-C {devices/lab_pin.sym} 2060 2150 0 1 {name=l172 lab=outp}
-C {devices/lab_pin.sym} 2060 2180 0 1 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 2060 2210 0 1 {name=l174 lab=an}
+C {devices/lab_pin.sym} 2020 2180 0 0 {name=l175 lab=ph2b}
+C {devices/lab_pin.sym} 2060 2150 0 1 {name=l176 lab=outp}
+C {devices/lab_pin.sym} 2060 2180 0 1 {name=l177 lab=vdd}
 C {devices/code_shown.sym} 0 2370 0 0 {name=s1 only_toplevel=false place=end value=".include clockgen.spice"}

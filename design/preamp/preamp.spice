@@ -16,8 +16,8 @@ xdnd drvn ph1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 
 * constant-gm bias, xpa a replica of the input pair
 * Devices of more than one finger give the finger's width and the finger count as m, as drawn,
-* because the kit's models are binned by finger width. xpa and xpb share the input pair's finger
-* width so that their ratio holds in every bin.
+* because the kit's models depend on the finger width. xpa and xpb share the input pair's finger
+* width so that their ratio holds.
 xpa replica replica vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=2
 xpb nbias replica sbias vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=8
 xrb vdd sbias vss sky130_fd_pr__res_xhigh_po_1p41 l=20.9
@@ -60,6 +60,7 @@ xrln cm an vss sky130_fd_pr__res_xhigh_po_1p41 l=26.5
 * common-mode feedback
 xrdh vdd ref vss sky130_fd_pr__res_xhigh_po_0p35 l=101.7
 xrdl ref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=101.7
+xcref vss ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=8 m=2
 xct ctail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.95 l=2 m=2
 xcs vss cm ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=7.85 l=4
 xcr mirror ref ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=7.85 l=4

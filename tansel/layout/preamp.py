@@ -14,7 +14,7 @@ PAIR_ROWS = ("ABBA", "BAAB")
 CLOCK_BAND = ("xclock.", "xdpu", "xdpd", "xdnu", "xdnd")
 RESISTOR_ROW = ("xrb", "xrr", "xrdh", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp", "xrsp")
 NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss",
-            "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp")
+            "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp", "xcref")
 PMOS_ROW = ("xsp", "xpd", "xpr", "xpa", "xpb", "xo1p", "xo3p", "xt", "xo2p", "xo4p", "xct", "xcs", "xcr")
 ROW_WIDTH = 110.0
 

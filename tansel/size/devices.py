@@ -14,6 +14,7 @@ SATURATED = "saturated"
 SWITCH = "switch"
 RULE = "rule"
 OFF = "off"
+CAPACITOR = "capacitor"
 
 
 class SizingError(TanselError):

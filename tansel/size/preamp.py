@@ -3,20 +3,18 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from tansel.errors import TanselError
 from tansel.lut.table import TableError
-from tansel.size.devices import (MAX_FINGER_UM, OFF, RULE, SATURATED, SWITCH, Group, Mos, Operating, Resistor, SizingError,
-                                 bisect, fingers_for, on_grid)
+from tansel.size.devices import (CAPACITOR, MAX_FINGER_UM, OFF, RULE, SWITCH, Group, Mos, Resistor, SizingError, bisect,
+                                 fingers_for, on_grid)
 from tansel.size.resistors import round_length
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NOISE_FREQUENCY = 1e5
-SWITCH_VSD_GUESS = 0.65
+PAIR_VSD_GUESS = 0.65
 
 # start-up devices, by rule: a weak pull-up and a switch that releases once the loop runs
 START_UP = {"xsp": (0.42, 20.0), "xsn": (8.0, 1.0), "xss": (1.0, 1.0)}
-NARROW_LEAST_UM = 0.42
 MAX_PAIR_FINGERS = 64
 
 
@@ -35,7 +33,6 @@ class Prediction:
     corner: str
     devices: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
-    notes: list = field(default_factory=list)
 
 
 def target_gain(limits):
@@ -74,7 +71,7 @@ def build(context, reference, corner="tt", slow="ss_hot"):
 
     # input pair at its gm/ID
     length = spec["pair", "length"]
-    vsd = SWITCH_VSD_GUESS
+    vsd = PAIR_VSD_GUESS
     for _ in range(3):
         point = operating.table("pfet").at_gm_id(length, spec["pair", "gm_id"], vsd)
         vsd = spec["bench", "input_common_mode"] + point["vgs"] - out
@@ -101,8 +98,8 @@ def build(context, reference, corner="tt", slow="ss_hot"):
               replica_fingers * int(spec["bias", "beta_ratio"]))
 
     # mirrors at their gm/ID, one finger carrying the reference
-    def mirror_finger(kind, length, gm_id, vds):
-        density = operating.density_for_gm_id(kind, length, gm_id, vds)
+    def mirror_finger(kind, mirror_length, gm_id, vds):
+        density = operating.density_for_gm_id(kind, mirror_length, gm_id, vds)
         return fingers_for(reference / density)
 
     nfinger, ncount = mirror_finger("nfet", spec["bias", "nmos_length"], spec["bias", "nmos_gm_id"], 0.8)
@@ -178,7 +175,15 @@ def build(context, reference, corner="tt", slow="ss_hot"):
     xrdh = resistor_for(lines, "xrdh", "0p35", ("vdd", "ref", "vss"), divider)
     xrdl = resistor_for(lines, "xrdl", "0p35", ("ref", "vss", "vss"), divider)
 
+    # an nfet's gate holds ref, which the divider alone leaves at hundreds of kohm
+    unit = Mos("xcref", "nfet", ("vss", "ref", "vss", "vss"), 10.0, loads, 1, CAPACITOR)
+    per_um = operating.point(unit, out, 0.0)["cgg"] / unit.width
+    cfinger, ccount = fingers_for(spec["cmfb", "reference_capacitance"] / per_um)
+    xcref = replace(unit, finger=cfinger, fingers=ccount, note="gate capacitance on ref")
+
     design = Design([], reference)
+    gain_group = Group(["gain resistors, their midpoint the common-mode sense"], [])
+    chopper_group = Group(["output chopper, nfets at L = 1 um or more so that .noise stays finite"], [])
     drive = spec["drive_switch", "length"]
     rule = "sized by rule for the bridge drive's settling"
     design.groups = [
@@ -189,8 +194,8 @@ def build(context, reference, corner="tt", slow="ss_hot"):
             Mos("xdnd", "nfet", ("drvn", "ph1", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE, rule)]),
         Group(["constant-gm bias, xpa a replica of the input pair",
                "Devices of more than one finger give the finger's width and the finger count as m, as drawn,",
-               "because the kit's models are binned by finger width. xpa and xpb share the input pair's finger",
-               "width so that their ratio holds in every bin."],
+               "because the kit's models depend on the finger width. xpa and xpb share the input pair's finger",
+               "width so that their ratio holds."],
               [xpa, xpb, xrb, xna, xnb, xnc, xpd]),
         Group(["start-up, by rule"], [
             Mos("xsp", "pfet", ("start", "vss", "vdd", "vdd"), *START_UP["xsp"], 1, RULE, "weak pull-up, by rule"),
@@ -200,13 +205,13 @@ def build(context, reference, corner="tt", slow="ss_hot"):
         Group(["tail and input pair, the pair's body at its source"], [xt, xm1, xm2]),
         Group(["fixed loads"], [xlfn, xlfp, xrsn, xrsp]),
         Group(["loads controlled by the common-mode loop"], [xlcn, xlcp, xrcn, xrcp]),
-        Group(["gain resistors, their midpoint the common-mode sense"], []),
-        Group(["common-mode feedback"], [xrdh, xrdl, xct, xcs, xcr, xmd]),
-        Group(["output chopper, nfets at L = 1 um or more so that .noise stays finite"], []),
+        gain_group,
+        Group(["common-mode feedback"], [xrdh, xrdl, xcref, xct, xcs, xcr, xmd]),
+        chopper_group,
     ]
 
     # output chopper from its resistance at ss_hot
-    design.groups[-1].devices = output_chopper(spec, context.operating[slow], context.corners[slow])
+    chopper_group.devices = output_chopper(spec, context.operating[slow], context.corners[slow])
 
     # gain resistors for the gain at tt, against the output resistance that the rest leaves
     prediction = context.evaluate(design, corner, gain_resistors=False)
@@ -216,8 +221,8 @@ def build(context, reference, corner="tt", slow="ss_hot"):
         gain = 20 * math.log10(prediction.devices["xm1"]["gm"] / conductance)
         raise SizingError(f"no size meets spec:gain: the loads and pair alone give {gain:.2f} dB at tt, under the "
                           f"{target_gain(limits):.2f} dB aimed at")
-    design.groups[7].devices = [resistor_for(lines, "xrlp", "1p41", ("ap", "cm", "vss"), 1 / needed),
-                                resistor_for(lines, "xrln", "1p41", ("cm", "an", "vss"), 1 / needed)]
+    gain_group.devices = [resistor_for(lines, "xrlp", "1p41", ("ap", "cm", "vss"), 1 / needed),
+                          resistor_for(lines, "xrln", "1p41", ("cm", "an", "vss"), 1 / needed)]
     return design
 
 
@@ -258,11 +263,11 @@ def settle(function, start, steps=40):
     return value
 
 
-def evaluate(design, spec, operating, lines, corner, gain_resistors=True, load=None):
+def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     d = design.devices
     vdd, out = corner.vdd, corner.vdd / 2
     vcm = spec["bench", "input_common_mode"]
-    load = spec["bench", "output_load"] if load is None else load
+    load = spec["bench", "output_load"]
     r = {name: resistance(lines, device) for name, device in d.items() if isinstance(device, Resistor)}
     result = Prediction(corner.name)
     points = result.devices
@@ -316,8 +321,65 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True, load=N
 
     # the CMFB holds the outputs' common mode at the divider's
     out = ref
-    figures_cm = amplifier(design, spec, operating, corner, r, points, vsg, vbn, ib, out, ref)
-    it, side, ifix, icontrol, ict, tail = (figures_cm[key] for key in ("it", "side", "ifix", "icontrol", "ict", "tail"))
+
+    # tail and pair
+    def pair(tail_current):
+        vsd = vcm + 1.0 - out
+        for _ in range(20):
+            vsg1 = operating.vgs_for_current(d["xm1"], tail_current / 2, max(vsd, 0.06))
+            vsd = vcm + vsg1 - out
+        return vsg1
+
+    it = settle(lambda i: operating.point(d["xt"], vsg, max(vdd - vcm - pair(i), 0.05))["id"],
+                spec["bias", "tail_ratio"] * ib)
+    vsg1 = pair(it)
+    tail = vcm + vsg1
+    if vdd - tail < 0.05 or tail - out < 0.06:
+        raise SizingError(f"the tail has {vdd - tail:.2f} V and the pair {tail - out:.2f} V at {corner.name}")
+    points["xt"] = operating.point(d["xt"], vsg, vdd - tail)
+    for name in ("xm1", "xm2"):
+        points[name] = operating.point(d[name], vsg1, tail - out)
+    side = it / 2
+
+    # fixed loads
+    def fixed_error(current):
+        source = current * r["xrsn"]
+        try:
+            return operating.vgs_for_current(d["xlfn"], current, out - source, source) + source - vbn
+        except TableError:
+            return 1.0
+
+    ifix = bisect(fixed_error, 1e-10, 1e-3)
+    for name, resistor in (("xlfn", "xrsn"), ("xlfp", "xrsp")):
+        source = ifix * r[resistor]
+        points[name] = operating.at_current(d[name], ifix, out - source, source)
+        points[name]["vsb"] = source
+
+    # controlled loads carry the rest
+    icontrol = side - ifix
+    if icontrol <= 0:
+        raise SizingError(f"the fixed loads carry {ifix * 1e6:.3g} uA, more than the {side * 1e6:.3g} uA of each "
+                          f"input device at {corner.name}, so the CMFB has no range left")
+    for name, resistor in (("xlcn", "xrcn"), ("xlcp", "xrcp")):
+        source = icontrol * r[resistor]
+        points[name] = operating.at_current(d[name], icontrol, out - source, source)
+        points[name]["vsb"] = source
+    loadgate = points["xlcn"]["vgs"] + icontrol * r["xrcn"]
+
+    # CMFB pair at balance. The diode is narrower than the tables hold, so its current is only an
+    # estimate, printed as the balance and not used to split the pair's current.
+    points["xmd"] = operating.point(d["xmd"], loadgate, loadgate, narrow=True)
+
+    def common_source(current):
+        return ref + settle(lambda v: operating.vgs_for_current(d["xcr"], current / 2, max(ref + v - loadgate, 0.05)),
+                            1.0)
+
+    ict = settle(lambda i: operating.point(d["xct"], vsg, vdd - common_source(i))["id"],
+                 spec["cmfb", "tail_ratio"] * ib)
+    ctail = common_source(ict)
+    points["xct"] = operating.point(d["xct"], vsg, vdd - ctail)
+    points["xcr"] = operating.at_current(d["xcr"], ict / 2, ctail - loadgate)
+    points["xcs"] = operating.at_current(d["xcs"], ict / 2, ctail)
 
     # switches, read by their conductance
     for index in (1, 2):
@@ -337,9 +399,7 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True, load=N
     figures["tail_vsd_v"] = vdd - tail
     figures["reference_ua"] = ib * 1e6
     figures["cmfb_ictl_ua"] = icontrol * 1e6
-    figures["cmfb_balance"] = figures_cm["balance"]
-    figures["loadgate_v"] = figures_cm["loadgate"]
-    figures["cmfb_tail_ua"] = ict * 1e6
+    figures["cmfb_balance"] = points["xmd"]["id"] / ict
     figures["output_cm_v"] = out
     divider = vdd / (r["xrdh"] + r["xrdl"])
     drive = (2 * 2 * spec["bench", "bridge_capacitance"]) * vdd * spec["bench", "clock"]
@@ -402,71 +462,6 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True, load=N
     return result
 
 
-def amplifier(design, spec, operating, corner, r, points, vsg, vbn, ib, out, ref):
-    d = design.devices
-    vdd = corner.vdd
-    vcm = spec["bench", "input_common_mode"]
-    # tail and pair
-    def pair(tail_current):
-        vsd = vcm + 1.0 - out
-        for _ in range(20):
-            vsg1 = operating.vgs_for_current(d["xm1"], tail_current / 2, max(vsd, 0.06))
-            vsd = vcm + vsg1 - out
-        return vsg1
-
-    it = settle(lambda i: operating.point(d["xt"], vsg, max(vdd - vcm - pair(i), 0.05))["id"],
-                spec["bias", "tail_ratio"] * ib)
-    vsg1 = pair(it)
-    tail = vcm + vsg1
-    if vdd - tail < 0.05 or tail - out < 0.06:
-        raise SizingError(f"the tail has {vdd - tail:.2f} V and the pair {tail - out:.2f} V at {corner.name}")
-    points["xt"] = operating.point(d["xt"], vsg, vdd - tail)
-    for name in ("xm1", "xm2"):
-        points[name] = operating.point(d[name], vsg1, tail - out)
-    side = it / 2
-
-    # fixed loads
-    def fixed_error(current):
-        source = current * r["xrsn"]
-        try:
-            return operating.vgs_for_current(d["xlfn"], current, out - source, source) + source - vbn
-        except TableError:
-            return 1.0
-    ifix = bisect(fixed_error, 1e-10, 1e-3)
-    for name, resistor in (("xlfn", "xrsn"), ("xlfp", "xrsp")):
-        source = ifix * r[resistor]
-        points[name] = operating.at_current(d[name], ifix, out - source, source)
-        points[name]["vsb"] = source
-
-    # controlled loads carry the rest
-    icontrol = side - ifix
-    if icontrol <= 0:
-        raise SizingError(f"the fixed loads carry {ifix * 1e6:.3g} uA, more than the {side * 1e6:.3g} uA of each "
-                          f"input device at {corner.name}, so the CMFB has no range left")
-    for name, resistor in (("xlcn", "xrcn"), ("xlcp", "xrcp")):
-        source = icontrol * r[resistor]
-        points[name] = operating.at_current(d[name], icontrol, out - source, source)
-        points[name]["vsb"] = source
-    loadgate = points["xlcn"]["vgs"] + icontrol * r["xrcn"]
-
-    # CMFB pair at balance. The diode is narrower than the tables hold, so its current is only an
-    # estimate, printed as the balance and not used to split the pair's current.
-    points["xmd"] = operating.point(d["xmd"], loadgate, loadgate, narrow=True)
-
-    def common_source(current):
-        return ref + settle(lambda v: operating.vgs_for_current(d["xcr"], current / 2, max(ref + v - loadgate, 0.05)),
-                            1.0)
-
-    ict = settle(lambda i: operating.point(d["xct"], vsg, vdd - common_source(i))["id"],
-                 spec["cmfb", "tail_ratio"] * ib)
-    ctail = common_source(ict)
-    points["xct"] = operating.point(d["xct"], vsg, vdd - ctail)
-    points["xcr"] = operating.at_current(d["xcr"], ict / 2, ctail - loadgate)
-    points["xcs"] = operating.at_current(d["xcs"], ict / 2, ctail)
-    return {"it": it, "side": side, "ifix": ifix, "icontrol": icontrol,
-            "ict": ict, "tail": tail, "balance": points["xmd"]["id"] / ict, "loadgate": loadgate}
-
-
 def switch(operating, device, vgs, vsb):
     return {"gds": operating.switch_conductance(device, vgs, vsb), "vgs": vgs, "vsb": vsb, "vds": 0.0,
             "cgg": operating.point(device, vgs, 0.0, vsb)["cgg"]}
@@ -509,7 +504,8 @@ def least_reference(context, low=0.2e-6, high=8e-6, points=12, steps=12):
     found = {reference: noise(reference) for reference in grid}
     feasible = [reference for reference in grid if found[reference][1] is None]
     if not feasible:
-        raise SizingError(f"no size meets the noise target at ss_hot: {found[grid[-1]][1]}")
+        raise SizingError(f"no size meets the noise target at ss_hot: at every reference current from "
+                          f"{grid[0] * 1e6:.3g} to {grid[-1] * 1e6:.3g} uA, the first {found[grid[0]][1]}")
     top = max(feasible)
     if top < grid[-1]:
         limit = grid[grid.index(top) + 1]

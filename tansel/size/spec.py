@@ -57,6 +57,7 @@ KEYS = {
         "pair_gm_id": Key("/V", 3, 25, "gm/ID of the CMFB pair at balance, tt"),
         "divider_current": Key("A", 0.1e-6, 20e-6, "current of the vdd/2 divider at tt"),
         "diode_width": Key("um", 0.42, 4, "width of the mirror diode, by rule, at the controlled loads' L"),
+        "reference_capacitance": Key("F", 10e-15, 5e-12, "gate capacitance on the divider's midpoint, at the loads' L"),
     },
     "output_switch": {
         "ron": Key("ohm", 100, 20e3, "resistance of a closed transmission gate at the output common mode, ss_hot"),

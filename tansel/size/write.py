@@ -1,11 +1,12 @@
 import json
 import math
 
-from tansel.size.devices import Mos, OFF, RULE, SATURATED, SWITCH
+from tansel.size.devices import CAPACITOR, Mos, OFF, RULE, SATURATED, SWITCH
 
 PORTS = "vdd vss inp inn drvp drvn outp outn clk"
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
-ROLES = {SATURATED: "held by the prediction test", SWITCH: "switch, held by gds", RULE: "by rule", OFF: "off"}
+ROLES = {SATURATED: "held by the prediction test", SWITCH: "switch, held by gds", RULE: "by rule", OFF: "off",
+         CAPACITOR: "MOS capacitor, held by the cmfb benches"}
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
