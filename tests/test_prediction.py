@@ -164,3 +164,19 @@ def test_faulted_noise_prediction_meets_simulation(sized_design, tmp_path):
     simulated = check.parse_figure(result.stdout, "vn_100k_nv")
     predicted = data["corners"]["ss_hot"]["vn_100k_nv_input_pair_halved"]
     assert abs(simulated / predicted - 1) <= 0.15, (predicted, simulated)
+
+
+def test_noise_bench_without_a_replica_fails(tmp_path):
+    bench = tmp_path / "noise.sp"
+    text = (ROOT / "benches" / "preamp" / "noise.sp").read_text()
+    bench.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xrepfixed ")) + "\n")
+    with pytest.raises(CheckError, match="lacks one of the resistor replicas"):
+        check.bench_deck("", bench, {"xrlp": 26.5, "xrsp": 9.45, "xrcp": 18.95}, 1.3)
+
+
+def test_bench_replicas_follow_the_sized_lengths():
+    deck = check.bench_deck("", ROOT / "benches" / "preamp" / "noise.sp", {"xrlp": 30, "xrsp": 11, "xrcp": 21}, 1.4)
+    assert "xrepgain gainsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=30\n" in deck
+    assert "xrepfixed fixedsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=11\n" in deck
+    assert "xrep replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=21\n" in deck
+    assert "vcm common 0 1.4\n" in deck

@@ -81,10 +81,15 @@ def node(net):
 def bench_deck(header, bench, resistors, vcm):
     text = Path(bench).read_text()
     title, body = text.split("\n", 1)
+
+    # the bench's replicas read the resistor bodies' values, so they must follow the sized lengths
     for replica, resistor in NOISE_REPLICAS.items():
         pattern = re.compile(rf"^({replica} \S+ 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=)\S+$", re.M)
-        if pattern.search(body):
-            body = pattern.sub(lambda match: match.group(1) + f"{resistors[resistor]:g}", body)
+        body, count = pattern.subn(lambda match: match.group(1) + f"{resistors[resistor]:g}", body)
+        if count == 0 and re.search(rf"^{replica} ", body, re.M):
+            raise CheckError(f"{bench}: the replica {replica} is not a res_xhigh_po of width 1.41 um")
+    if Path(bench).name == "noise.sp" and not all(re.search(rf"^{name} ", body, re.M) for name in NOISE_REPLICAS):
+        raise CheckError(f"{bench} lacks one of the resistor replicas {', '.join(NOISE_REPLICAS)}")
     body = re.sub(r"^vcm common 0 \S+$", f"vcm common 0 {vcm:g}", body, flags=re.M)
     body = re.sub(r"^\.param vcm=\S+$", f".param vcm={vcm:g}", body, flags=re.M)
     return f"{title}\n{header}{body}"

@@ -2,7 +2,7 @@ import os
 import shutil
 from pathlib import Path
 
-from tansel.lut.table import Library, TableError
+from tansel.lut.table import Library
 from tansel.size import check, preamp, spec as specification, write
 from tansel.size.devices import DEVICES, Operating, SizingError
 from tansel.size.resistors import measure_corners
@@ -65,9 +65,6 @@ def size_preamp(spec_path, limits_path, lut_folder, out_folder, clockgen, genera
 
         from tansel.size.schematic import write_schematic
         write_schematic(out / "preamp.spice", out, generator)
-    except (SizingError, TableError, specification.SpecError) as error:
-        remove(out)
-        raise error
     except BaseException:
         remove(out)
         raise
