@@ -32,5 +32,6 @@ clone with an empty HOME, on a machine with 8 cores.
 The pytest step is mostly the second-source checks of doc/lut.rst, each of
 which loads the model library in a fresh ngspice run, and the sizing tests,
 several of which run the sizing into a scratch folder. The size step is the
-sizing itself, about 15 s, and its check run at tt. The prediction test and
-the signoff step read the netlist that it writes.
+sizing itself, about 15 s, and its check run at tt. The prediction test reads
+the netlist that it writes, and tests/test_size.py compares that netlist with
+the committed one.
