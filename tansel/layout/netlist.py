@@ -92,6 +92,18 @@ def number(text, where):
         raise NetlistError(f"{where}: cannot read the value '{text}'") from None
 
 
+def split_words(words):
+    positional = []
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            parameters[key.lower()] = value
+        else:
+            positional.append(word)
+    return positional, parameters
+
+
 def flatten(subcircuits, top):
     if top not in subcircuits:
         raise NetlistError(f"the netlist has no subcircuit '{top}'")
@@ -104,14 +116,7 @@ def flatten(subcircuits, top):
             instance = words[0]
             if not instance.lower().startswith("x"):
                 raise NetlistError(f"{name}: element '{instance}' is not a subcircuit instance")
-            parameters = {}
-            positional = []
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    parameters[key.lower()] = value
-                else:
-                    positional.append(word)
+            positional, parameters = split_words(words)
             model, terminals = positional[-1], positional[:-1]
             nets = [mapping.get(net, prefix + net) for net in terminals]
             path = prefix + instance

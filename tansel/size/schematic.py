@@ -102,24 +102,12 @@ def header(generator):
     return [f"v {{xschem version={XSCHEM_VERSION} file_version=1.2 made by: {escape(generator)}", "}"]
 
 
-def split_words(words):
-    positional = []
-    parameters = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            parameters[key.lower()] = value
-        else:
-            positional.append(word)
-    return positional, parameters
-
-
 def core_mapping(subcircuits):
     for name in (TOP, CORE):
         if name not in subcircuits:
             raise SchematicError(f"the netlist has no subcircuit '{name}'")
     core = subcircuits[CORE]
-    instances = [split_words(words) for words in subcircuits[TOP].lines]
+    instances = [netlist.split_words(words) for words in subcircuits[TOP].lines]
     if len(instances) != 1 or instances[0][0][-1:] != [CORE]:
         raise SchematicError(f"subcircuit '{TOP}' must hold one instance of '{CORE}' and nothing else")
     positional, parameters = instances[0]
@@ -278,7 +266,7 @@ def read_parts(netlist_path, subcircuits):
     parts = []
     for words in core.lines:
         name = words[0]
-        positional, parameters = split_words(words)
+        positional, parameters = netlist.split_words(words)
         if len(positional) < 2:
             raise SchematicError(f"{CORE}: cannot read the element '{' '.join(words)}'")
         model = positional[-1]
@@ -304,7 +292,7 @@ def read_parts(netlist_path, subcircuits):
         parts.append(Part(name, nets, symbol, attributes, titles.get(name)))
 
     # a net inside the core that shares a name with a different net of the wrapper would merge them
-    internal = {net for words in core.lines for net in split_words(words)[0][:-1]} - set(core.ports)
+    internal = {net for words in core.lines for net in netlist.split_words(words)[0][:-1]} - set(core.ports)
     clashes = sorted(internal & set(mapping.values()))
     if clashes:
         raise SchematicError(f"{CORE}'s internal nets {', '.join(clashes)} clash with nets of {TOP}")
