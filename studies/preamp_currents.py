@@ -8,7 +8,7 @@ from corner_sweep import header, run_deck
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tansel.layout import netlist  # noqa: E402
+from tansel import netlist  # noqa: E402
 
 CORNERS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0)}
 

@@ -4,10 +4,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from tansel import cli
+from tansel import cli, netlist
 from tansel.errors import TanselError
 from tansel.layout import devices as generators
-from tansel.layout import netlist
 
 from conftest import ROOT, fake_tool
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from tansel import netlist
 from tansel.errors import TanselError
-from tansel.layout import netlist
 from tansel.size.schematic import write_schematic
 
 from conftest import CASES, ROOT

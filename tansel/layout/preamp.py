@@ -2,9 +2,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tansel import netlist
 from tansel.layout import devices as generators
 from tansel.layout import remove_outputs
-from tansel.layout import draw, lef, netlist
+from tansel.layout import draw, lef
 from tansel.layout.draw import CELL_GAP, PITCH, Canvas, LayoutError, Row, Spine
 
 PAIR = ("xm1", "xm2")

@@ -4,8 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from tansel import netlist
 from tansel.errors import TanselError
-from tansel.layout import netlist
 
 TOP = "preamp"
 CORE = "preamp_core"
