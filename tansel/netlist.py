@@ -26,6 +26,7 @@ class Device:
     w: float = 0.0
     l: float = 0.0
     fingers: int = 1
+    mult: int = 1
 
     @property
     def kind(self):
@@ -104,6 +105,29 @@ def split_words(words):
     return positional, parameters
 
 
+def whole_count(parameters, key, where):
+    text = parameters.get(key, "1")
+    count = number(text, where)
+    if count != int(count) or count < 1:
+        raise NetlistError(f"{where}: {key}={text} is not a finger count")
+    return int(count)
+
+
+def finger_count(parameters, where):
+    # refuse m without mult, because the kit divides its mismatch by sqrt(l*w*mult) and would
+    # draw one finger's mismatch for all m fingers (design review R16)
+    fingers = whole_count(parameters, "m", where)
+    if "mult" in parameters:
+        mult = whole_count(parameters, "mult", where)
+        if mult != fingers:
+            raise NetlistError(f"{where}: mult={parameters['mult']} differs from m={parameters.get('m', '1')}, "
+                               f"and the kit scales its mismatch by mult")
+    elif fingers > 1:
+        raise NetlistError(f"{where}: m={parameters['m']} without mult={fingers}, so the kit would draw one "
+                           f"finger's mismatch for all {fingers} fingers")
+    return fingers
+
+
 def flatten(subcircuits, top):
     if top not in subcircuits:
         raise NetlistError(f"the netlist has no subcircuit '{top}'")
@@ -123,12 +147,11 @@ def flatten(subcircuits, top):
             if model in MOS_MODELS:
                 if len(nets) != 4:
                     raise NetlistError(f"{path}: a MOSFET needs four nets")
-                fingers = number(parameters.get("m", "1"), path)
-                if fingers != int(fingers) or fingers < 1:
-                    raise NetlistError(f"{path}: m={parameters['m']} is not a finger count")
+                fingers = finger_count(parameters, path)
                 devices.append(Device(path, model, dict(zip("dgsb", nets)),
                                       number(parameters.get("w", ""), path),
-                                      number(parameters.get("l", ""), path), int(fingers)))
+                                      number(parameters.get("l", ""), path), fingers,
+                                      whole_count(parameters, "mult", path)))
             elif model in RESISTOR_MODELS:
                 if len(nets) != 3:
                     raise NetlistError(f"{path}: a resistor needs three nets")

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,7 +8,7 @@ import pytest
 
 from tansel import netlist
 from tansel.errors import TanselError
-from tansel.size.schematic import write_schematic
+from tansel.size.schematic import Symbol, with_mult, write_schematic
 
 from conftest import CASES, ROOT
 
@@ -42,7 +43,7 @@ def by_name(devices, prefix=""):
         return text[len(prefix):] if text.startswith(prefix) else text
 
     return {local(device.name): (device.model, {terminal: local(net) for terminal, net in device.nets.items()},
-                                 device.w, device.l, device.fingers)
+                                 device.w, device.l, device.fingers, device.mult)
             for device in devices}
 
 
@@ -68,6 +69,8 @@ def test_xschem_netlists_the_sized_devices(tmp_path):
         assert drawn[name] == device, name
     assert drawn["xlcn"][1]["g"] == "mirror"
     assert drawn["xclock.xo1.xp"][1]["d"] == "ph1"
+    assert drawn["xm1"][4:] == (16, 16)
+    assert re.search(r"^xm1 .* m=16 mult=16$", text, re.M), text
 
 
 def test_generator_braces_are_escaped(tmp_path):
@@ -103,3 +106,23 @@ def test_missing_kit_symbol_is_refused(tmp_path, monkeypatch):
     with pytest.raises(TanselError, match="xschem symbol .* is missing"):
         write_schematic(NETLIST, tmp_path / "out", GENERATOR)
     assert_nothing_written(tmp_path / "out")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("m_without_mult.spice", "xm1: m=16 without mult=16"),
+    ("mult_differs.spice", "xm1: mult=8 differs from m=16"),
+])
+def test_fingers_without_matching_mult_are_refused(tmp_path, case, message):
+    with pytest.raises(TanselError, match=message):
+        write_schematic(CASES / "schematic" / case, tmp_path / "out", GENERATOR)
+    assert_nothing_written(tmp_path / "out")
+
+
+def test_mult_is_added_beside_m():
+    symbol = Symbol("sky130_fd_pr/nfet_g5v0d10v5.sym", [], "@name @pinlist @model W=@W m=@mult")
+    assert with_mult(symbol) == "@name @pinlist @model W=@W m=@mult mult=@mult"
+    symbol.lvs_format = "@name @pinlist @model W=@W mult=@mult m=@mult"
+    assert with_mult(symbol) == symbol.lvs_format
+    symbol.lvs_format = "@name @pinlist @model W=@W"
+    with pytest.raises(TanselError, match="nfet_g5v0d10v5.sym: its lvs_format gives no m=@mult"):
+        with_mult(symbol)

@@ -15,11 +15,11 @@ xdnu drvn ph2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xdnd drvn ph1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 
 * constant-gm bias, xpa a replica of the input pair
-* Devices of more than one finger give the finger's width and the finger count as m, as drawn,
-* because the kit's models depend on the finger width. xpa and xpb share the input pair's finger
-* width so that their ratio holds.
-xpa replica replica vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=2
-xpb nbias replica sbias vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=8
+* Devices of more than one finger give the finger's width as w and the finger count as m and as
+* mult, because the kit's models depend on the finger width and its mismatch term divides by mult.
+* xpa and xpb share the input pair's finger width so that their ratio holds.
+xpa replica replica vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=2 mult=2
+xpb nbias replica sbias vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=8 mult=8
 xrb vdd sbias vss sky130_fd_pr__res_xhigh_po_1p41 l=20.9
 xna replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.15 l=4
 xnb nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.15 l=4
@@ -37,13 +37,13 @@ xnr vbn vbn sref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 xrr sref vss vss sky130_fd_pr__res_xhigh_po_1p41 l=56.85
 
 * tail and input pair, the pair's body at its source
-xt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.95 l=2 m=16
-xm1 an inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=16
-xm2 ap inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=16
+xt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.95 l=2 m=16 mult=16
+xm1 an inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=16 mult=16
+xm2 ap inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=1 m=16 mult=16
 
 * fixed loads
-xlfn an vbn sfn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 m=2
-xlfp ap vbn sfp vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 m=2
+xlfn an vbn sfn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 m=2 mult=2
+xlfp ap vbn sfp vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 m=2 mult=2
 xrsn sfn vss vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
 xrsp sfp vss vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
 
@@ -60,19 +60,19 @@ xrln cm an vss sky130_fd_pr__res_xhigh_po_1p41 l=26.5
 * common-mode feedback
 xrdh vdd ref vss sky130_fd_pr__res_xhigh_po_0p35 l=101.7
 xrdl ref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=101.7
-xcref vss ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=8 m=2
-xct ctail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.95 l=2 m=2
+xcref vss ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=8 m=2 mult=2
+xct ctail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.95 l=2 m=2 mult=2
 xcs vss cm ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=7.85 l=4
 xcr mirror ref ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=7.85 l=4
 xmd mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2
 
 * output chopper, nfets at L = 1 um or more so that .noise stays finite
 xo1n ap ph1 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10.1 l=1
-xo1p ap ph1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5
+xo1p ap ph1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5 mult=5
 xo2n an ph1 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10.1 l=1
-xo2p an ph1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5
+xo2p an ph1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5 mult=5
 xo3n ap ph2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10.1 l=1
-xo3p ap ph2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5
+xo3p ap ph2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5 mult=5
 xo4n an ph2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10.1 l=1
-xo4p an ph2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5
+xo4p an ph2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.05 l=0.5 m=5 mult=5
 .ends

@@ -51,7 +51,7 @@ def on_grid(value):
 def mos_cell(kind, finger, length, fingers=1):
     if finger > WIDEST_FINGER:
         raise TanselError(f"a finger {finger} um wide is wider than {WIDEST_FINGER} um; "
-                          "give the finger width as w and the finger count as m")
+                          "give the finger width as w and the finger count as m and mult")
     if fingers > 1 and finger < NARROWEST_SHARED_FINGER:
         raise TanselError(f"fingers {finger} um wide are too narrow to share their wiring; "
                           f"draw them at least {NARROWEST_SHARED_FINGER} um wide")

@@ -193,9 +193,9 @@ def build(context, reference, corner="tt", slow="ss_hot"):
             Mos("xdnu", "pfet", ("drvn", "ph2b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1, RULE, rule),
             Mos("xdnd", "nfet", ("drvn", "ph1", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE, rule)]),
         Group(["constant-gm bias, xpa a replica of the input pair",
-               "Devices of more than one finger give the finger's width and the finger count as m, as drawn,",
-               "because the kit's models depend on the finger width. xpa and xpb share the input pair's finger",
-               "width so that their ratio holds."],
+               "Devices of more than one finger give the finger's width as w and the finger count as m and as",
+               "mult, because the kit's models depend on the finger width and its mismatch term divides by mult.",
+               "xpa and xpb share the input pair's finger width so that their ratio holds."],
               [xpa, xpb, xrb, xna, xnb, xnc, xpd]),
         Group(["start-up, by rule"], [
             Mos("xsp", "pfet", ("start", "vss", "vdd", "vdd"), *START_UP["xsp"], 1, RULE, "weak pull-up, by rule"),

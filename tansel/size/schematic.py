@@ -119,21 +119,22 @@ def core_mapping(subcircuits):
     return dict(zip(core.ports, nets))
 
 
-def finger_count(parameters, where):
-    text = parameters.get("m", "1")
-    count = netlist.number(text, where)
-    if count != int(count) or count < 1:
-        raise SchematicError(f"{where}: m={text} is not a finger count")
-    return int(count)
+def with_mult(symbol):
+    # xschem writes the kit symbols' mult only as m, which leaves the kit's mismatch term at one finger
+    if re.search(r"(?<!\S)mult=@mult(?!\S)", symbol.lvs_format):
+        return symbol.lvs_format
+    if not re.search(r"(?<!\S)m=@mult(?!\S)", symbol.lvs_format):
+        raise SchematicError(f"{symbol.reference}: its lvs_format gives no m=@mult")
+    return symbol.lvs_format + " mult=@mult"
 
 
 def kit_part(name, model, nets, parameters, symbol):
-    unknown = sorted(set(parameters) - {"w", "l", "m"})
+    unknown = sorted(set(parameters) - {"w", "l", "m", "mult"})
     if unknown:
         raise SchematicError(f"{name}: cannot draw the parameter {', '.join(unknown)} of {model}")
     if len(nets) != len(symbol.pins):
         raise SchematicError(f"{name}: {len(nets)} nets for the {len(symbol.pins)} pins of {symbol.reference}")
-    fingers = finger_count(parameters, name)
+    fingers = netlist.finger_count(parameters, name)
     if "l" not in parameters:
         raise SchematicError(f"{name}: {model} needs l")
     attributes = {"name": name, "spiceprefix": "", "model": KIT_SYMBOLS[model]}
@@ -152,7 +153,7 @@ def kit_part(name, model, nets, parameters, symbol):
     # format adds the template's ad, as, pd, ps, nrd and nrs estimates, which the sized netlist leaves
     # at the model's defaults
     if symbol.lvs_format:
-        attributes["format"] = symbol.lvs_format
+        attributes["format"] = with_mult(symbol)
     return attributes
 
 

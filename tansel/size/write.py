@@ -14,7 +14,7 @@ def device_line(device):
     nets = " ".join(device.nets)
     if isinstance(device, Mos):
         line = f"{device.name} {nets} {MODELS[device.kind]} w={device.finger:g} l={device.length:g}"
-        return line + (f" m={device.fingers}" if device.fingers > 1 else "")
+        return line + (f" m={device.fingers} mult={device.fingers}" if device.fingers > 1 else "")
     return f"{device.name} {nets} sky130_fd_pr__res_xhigh_po_{device.variant} l={device.length:g}"
 
 
