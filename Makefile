@@ -9,9 +9,10 @@ lut:
 size:
 	$(TANSEL) size preamp --spec specs/preamp.toml
 
-# the committed netlist and schematic are refreshed only on request, so that signoff's rebuilt check compares them
+# the committed netlist, schematic and symbols are refreshed only on request, so that signoff's rebuilt check compares them
 update:
-	cp build/design/preamp/preamp.spice build/design/preamp/preamp.sch build/design/preamp/clockgen.sym design/preamp/
+	cp build/design/preamp/preamp.spice build/design/preamp/preamp.sch build/design/preamp/preamp.sym \
+		build/design/preamp/clockgen.sym design/preamp/
 
 predict:
 	$(TANSEL) predict preamp

@@ -143,7 +143,7 @@ def test_sized_design_files(sized_design):
 
 
 def test_committed_netlist_is_the_sized_one(sized_design):
-    for name in ("preamp.spice", "preamp.sch", "clockgen.sym"):
+    for name in ("preamp.spice", "preamp.sch", "preamp.sym", "clockgen.sym"):
         assert (ROOT / "design" / "preamp" / name).read_text() == (sized_design / name).read_text(), name
 
 

@@ -9,7 +9,8 @@ from tansel.size.resistors import measure_corners
 from tansel.spice import read_corners
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-OUTPUTS = ("preamp.spice", "clockgen.spice", "preamp.sch", "clockgen.sym", "sizing.md", "prediction.json")
+OUTPUTS = ("preamp.spice", "clockgen.spice", "preamp.sch", "preamp.sym", "clockgen.sym", "sizing.md",
+           "prediction.json")
 
 
 def context(spec_path, limits_path, lut_folder):

@@ -69,8 +69,9 @@ def read_symbol(path, reference):
         name = re.search(r"(?:^|\s)name=(\S+)", match.group(5))
         if name is None:
             raise SchematicError(f"{path}: a pin box has no name")
+        direction = re.search(r"(?:^|\s)dir=(\S+)", match.group(5))
         x1, y1, x2, y2 = (float(value) for value in match.group(1, 2, 3, 4))
-        pins.append(Pin(name.group(1), (x1 + x2) / 2, (y1 + y2) / 2))
+        pins.append(Pin(name.group(1), (x1 + x2) / 2, (y1 + y2) / 2, direction.group(1) if direction else "inout"))
     if not pins:
         raise SchematicError(f"{path}: no pins found")
     lvs_format = re.search(r'^lvs_format="([^"]*)"', text, re.MULTILINE)
@@ -366,6 +367,7 @@ def write_schematic(netlist_path, out_folder, generator):
     parts, block_symbols = read_parts(netlist_path, subcircuits)
     includes = block_includes(netlist_path, set(block_symbols))
     texts = {f"{model}.sym": symbol_text(symbol, model, generator) for model, symbol in block_symbols.items()}
+    texts[f"{TOP}.sym"] = symbol_text(block_symbol(subcircuits, TOP), TOP, generator)
     texts[f"{TOP}.sch"] = schematic_text(subcircuits, parts, includes, generator)
 
     # rename the schematic last, so that it never refers to a symbol that is not yet in place
