@@ -1,0 +1,60 @@
+preamp residual offset and chopped gain, clock running at 500 kHz
+xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+vdd vdd 0 {vdd}
+vclk clk 0 pulse({vdd} 0 1u 5n 5n 995n 2u)
+cdp drvp 0 240.6f
+cdn drvn 0 240.6f
+cp outp 0 1p
+cn outn 0 1p
+
+* inputs at the common mode until 16 us, then each follows the block's own drive by half of
+* delta = 1 mV, as a bridge's sense node would, so that the second half gives the chopped gain
+vtest test 0 pulse(0 1 16u 10n 10n 1 1)
+bip inpdc 0 v = 1.3 + 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
+bin inndc 0 v = 1.3 - 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
+vip inp inpdc dc 0 ac 0.5
+vin inn inndc dc 0 ac -0.5
+
+* Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
+* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
+* some hundred volts across it, and settle on false operating points or stop on an overflow.
+.option noopiter gminsteps=0 srcsteps=0
+
+* Tighten the relative tolerance from 1e-3, as the other transient benches do. At 1e-3 the
+* bridge bench took a step at a clock edge to a false state under signoff's HSPICE mode.
+.option reltol=1e-4
+
+* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
+* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
+.tran 10n 28u
+
+* Average over five whole chop periods each, from 6 us and from 2 us after the test input
+* starts. The sense-node hold of the bridge bench is not needed here, because the inputs come
+* from sources.
+.control
+run
+let difference = v(outp) - v(outn)
+meas tran residue avg difference from=6u to=16u
+meas tran driven avg difference from=18u to=28u
+let residue_uv = residue * 1e6
+let gain_chopped = (driven - residue) / 1m
+
+* Take the averaging resolution at the output as 0.1 uV. Between this deck and a copy at
+* .tran 2n 28u, both run by signoff sim on the 40 samples at tt after extraction, residue_uv
+* changed by at most 0.096 uV (sample 24, studies/mismatch_summary.py --against). A tighter
+* reltol of 1e-5 changed nothing at 2 ns.
+let resolution_uv = 0.1
+print residue_uv gain_chopped resolution_uv
+
+* The operating point and ac analysis below see the clock at its initial level, so they give
+* the unchopped offset of the same sample with the clock held in ph1. A vector made here
+* is lost when ac opens its own plot, so each figure is printed where it is made.
+op
+let static_uv = (v(outp) - v(outn)) * 1e6
+print static_uv
+ac lin 1 10k 10k
+let static_gain = mag(v(outp) - v(outn))
+print static_gain
+.endc
+.end
