@@ -24,8 +24,8 @@ Pass the tests alone:
 
 ## Preamp
 
-`tansel size preamp --spec specs/preamp.toml` (also `make size`) sizes the preamp from the design targets in specs/preamp.toml, the limits in signoff/preamp.limits.toml and the lookup tables. It writes the netlist, an xschem schematic, a sizing report and its predictions to build/design/preamp/, then runs ngspice at tt and prints each prediction beside the simulated figure. `make update` copies the netlist and schematic to design/preamp/, which the layout and signoff read. `tansel predict preamp` (also `make predict`) is the prediction test, which fails when a device or the block strays from its prediction. `tansel layout preamp` (also `make layout`) draws design/preamp/preamp.spice with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. `tansel structure preamp` (also `make structure`) checks the layout's deep n-well, its p+ ring, the input pair's common centroid and its dummies. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
+`tansel size preamp --spec specs/preamp.toml` (also `make size`) sizes the preamp from the design targets in specs/preamp.toml, the limits in signoff/preamp.limits.toml and the lookup tables. It writes the netlist, an xschem schematic, a sizing report and its predictions to build/design/preamp/, then runs ngspice at tt and prints each prediction beside the simulated figure. It also writes the block's xschem symbol, preamp.sym, beside the schematic. `make update` copies the netlist, schematic and symbols to design/preamp/, which the layout and signoff read. `tansel predict preamp` (also `make predict`) is the prediction test, which fails when a device or the block strays from its prediction. `tansel layout preamp` (also `make layout`) draws design/preamp/preamp.spice with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. `tansel structure preamp` (also `make structure`) checks the layout's deep n-well, its p+ ring, the input pair's common centroid and its dummies. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold, and the offset, psrr and cmrr benches that it runs at 40 mismatch samples at tt. `python3 studies/mismatch_summary.py build/signoff/preamp/spec/BENCH` prints the mean, spread and extremes of a mismatch bench's figures. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
 
 ## State
 
-The lookup tables, the sizing tool with its prediction test, the preamp netlist it writes, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, and every specification row with a bench is met after extraction at tt, ss_hot and ff_cold, so `signoff run signoff/preamp.toml` ends in SIGNOFF OPEN. What stays open is listed in signoff/pending: the offset, psrr and cmrr benches, the committed symbol, the planted fault that is not built yet, the trim DAC's sizing, the views and verify commands, the trim DAC, and the listed misses.
+The lookup tables, the sizing tool with its prediction test, the preamp netlist it writes, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, every specification row is met after extraction at tt, ss_hot and ff_cold and over 40 mismatch samples, and every planted fault is caught, so `signoff run signoff/preamp.toml` ends in SIGNOFF PASS. What stays open is listed in signoff/pending: the trim DAC's sizing and layout, the views and verify commands, the benches and views not built yet, and the listed misses.
