@@ -15,12 +15,16 @@ cn outn 0 1p
 * some hundred volts across it, and settle on false operating points or stop on an overflow.
 .option noopiter gminsteps=0 srcsteps=0
 
+* The inputs come from sources, so the sense-node hold of the transient benches is not needed,
+* and an ac analysis needs none of their tighter reltol.
+
 * Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
 * once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
 
 * Run the differential and the common-mode stimulus as two ac analyses of the one instance,
-* because a second instance would draw its own mismatch. Each figure is printed in its own plot.
+* because a second instance would draw its own mismatch. The second reads the first figure from
+* its plot, ac1.
 .control
 ac lin 1 500k 500k
 let differential_db = db(v(outp) - v(outn))
