@@ -5,33 +5,61 @@ CI
 builds the fourteen lookup tables with ``make lut``, sizes the preamp with
 ``make size``, draws its layout from the committed netlist and checks its
 structure with ``make layout`` and ``make structure`` (the layout step), runs
-``signoff run signoff/preamp.toml`` whole, runs pytest and prints signoff/pending and the wall time of each step.
-The sign-off step checks DRC, LVS and the LEF abstract, extracts both cells and
-runs every bench on the extracted netlists at tt, ss_hot and ff_cold, which is
-most of its time. The times below come from one run of .ci/run on a fresh
-clone with an empty HOME, on a machine with 8 cores.
+``signoff run signoff/preamp.toml`` whole, runs pytest and prints
+signoff/pending and the wall time of each step. The sign-off step checks DRC,
+LVS and the LEF abstract, extracts both cells, runs every bench on the
+extracted netlists at tt, ss_hot and ff_cold and the mismatch benches at 40
+samples at tt, and then runs each planted fault, which is most of its time.
+
+Step times
+----------
+
+The times below come from two runs of .ci/run on 2026-12-23, each on a fresh
+clone with an empty HOME on a machine with 8 cores. The first ran on all 8
+cores at commit beb51d8. The second ran at commit 78a111a, which changes only
+comments of the psrr and cmrr benches, under ``taskset -c 0,1``, so that every
+process shared two cores. Both ended in SIGNOFF PASS with pytest green. Other
+simulations ran on the machine during both runs, during the second mostly
+pinned to the other six cores, so both columns may read a little long.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Wall time, 8 cores
+     - 8 cores
+     - 2 cores
    * - install
-     - 7 s
+     - 4 s
+     - 4 s
    * - lut
-     - 26 s
+     - 15 s
+     - 43 s
    * - size
-     - 18 s
+     - 9 s
+     - 9 s
    * - layout
+     - 1 s
      - 2 s
    * - signoff preamp
-     - 243 s
+     - 843 s
+     - 1357 s
    * - pytest
-     - 101 s
+     - 73 s
+     - 74 s
+   * - whole run
+     - 945 s
+     - 1489 s
 
-The pytest step is mostly the second-source checks of doc/lut.rst, each of
-which loads the model library in a fresh ngspice run, and the sizing tests,
-several of which run the sizing into a scratch folder. The size step is the
-sizing itself, about 15 s, and its check run at tt. The prediction test reads
-the netlist that it writes, and tests/test_size.py compares that netlist with
-the committed one.
+On all cores the sign-off step spent 190 s on the spec rows and 653 s on the
+faults, and on two cores 677 s and 680 s. The two-core run took 25 minutes, so
+no transient was shortened further. signoff runs each fault with one core, so
+the chopper_phases_swapped fault, which repeats the offset bench's 40
+transients one after another at about 17 s each, sets the length of the fault
+stage. The offset bench was cut from 54 us at a 2 ns step to 28 us at a 10 ns
+step for this reason, and it still runs all 40 samples (see the preamp
+document, Mismatch benches). The pytest step is mostly the second-source checks
+of doc/lut.rst, each of which loads the model library in a fresh ngspice run,
+and the sizing tests, several of which run the sizing into a scratch folder.
+The size step is the sizing itself and its check run at tt. The prediction test
+reads the netlist that it writes, and tests/test_size.py compares that netlist
+with the committed one.
