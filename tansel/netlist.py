@@ -10,7 +10,10 @@ MOS_MODELS = {
 }
 RESISTOR_MODELS = {
     "sky130_fd_pr__res_xhigh_po_0p35": 0.35,
+    "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
     "sky130_fd_pr__res_xhigh_po_1p41": 1.41,
+    "sky130_fd_pr__res_xhigh_po_2p85": 2.85,
+    "sky130_fd_pr__res_xhigh_po_5p73": 5.73,
 }
 
 
