@@ -13,6 +13,7 @@ UNITS = {
     "ohm": {"ohm": 1.0, "kohm": 1e3, "Mohm": 1e6},
     "F": {"fF": 1e-15, "pF": 1e-12},
     "Hz": {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6},
+    "s": {"ns": 1e-9, "us": 1e-6, "ms": 1e-3},
     "V/rtHz": {"nV/rtHz": 1e-9},
     "": {"": 1.0},
 }
@@ -81,6 +82,30 @@ KEYS = {
 }
 WHOLE = {("pair", "fingers"), ("bias", "tail_ratio"), ("bias", "beta_ratio"), ("cmfb", "tail_ratio")}
 
+# every key of specs/trimdac.toml
+TRIMDAC_KEYS = {
+    "string": {
+        "limit_share": Key("", 0.1, 1, "share of the DNL and INL limits that the predicted worst of the limits' "
+                                       "samples may reach at each corner"),
+    },
+    "switch": {
+        "length": Key("um", 0.5, 4, "L of the tree's nfets and pfets"),
+        "pfet_ratio": Key("", 0.5, 4, "pfet width over nfet width in each transmission gate"),
+        "resistance_share": Key("", 0.01, 1, "largest share of a tap's source resistance that the closed tree "
+                                             "adds at each corner"),
+    },
+    "inverter": {
+        "nfet_width": Key("um", 0.42, 10, "pull-down width of the code inverters, by rule"),
+        "pfet_width": Key("um", 0.42, 20, "pull-up width of the code inverters, by rule"),
+        "length": Key("um", 0.5, 4, "L of the code inverters"),
+    },
+    "bench": {
+        "output_load": Key("F", 0.1e-12, 10e-12, "capacitance on each output"),
+        "settling_time": Key("s", 1e-6, 1e-3, "longest settling of a full-scale code step to half an LSB, at "
+                                              "each corner"),
+    },
+}
+
 
 class SpecError(TanselError):
     pass
@@ -102,7 +127,7 @@ def quantity(text, key, where):
     return float(match.group(1)) * units[match.group(2)]
 
 
-def load(path):
+def load(path, keys=KEYS, whole=WHOLE):
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"no spec file at {path}")
@@ -111,25 +136,25 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path} is not readable TOML: {error}") from None
 
-    unknown = [f"[{section}]" for section in data if section not in KEYS]
-    unknown += [f"{section}.{name}" for section, table in data.items() if section in KEYS
-                and isinstance(table, dict) for name in table if name not in KEYS[section]]
+    unknown = [f"[{section}]" for section in data if section not in keys]
+    unknown += [f"{section}.{name}" for section, table in data.items() if section in keys
+                and isinstance(table, dict) for name in table if name not in keys[section]]
     if unknown:
         raise SpecError(f"{path}: unknown key {', '.join(unknown)}")
-    missing = [f"{section}.{name}" for section, keys in KEYS.items() for name in keys
+    missing = [f"{section}.{name}" for section, table in keys.items() for name in table
                if not isinstance(data.get(section), dict) or name not in data[section]]
     if missing:
         raise SpecError(f"{path}: missing key {', '.join(missing)}")
 
     values = {}
-    for section, keys in KEYS.items():
-        for name, key in keys.items():
+    for section, table in keys.items():
+        for name, key in table.items():
             where = f"{path}: {section}.{name}"
             value = quantity(data[section][name], key, where)
             if not key.low <= value <= key.high:
                 raise SpecError(f"{where} = {data[section][name]} is outside {key.low:g} to {key.high:g} "
                                 f"{key.unit or ''}".rstrip())
-            if (section, name) in WHOLE and value != int(value):
+            if (section, name) in whole and value != int(value):
                 raise SpecError(f"{where} = {data[section][name]} must be a whole number")
             values[section, name] = value
     return values
@@ -154,3 +179,23 @@ def read_limits(path, project=None):
         if name not in rows or any(bound not in rows[name] for bound in bounds):
             raise SpecError(f"{path} lacks the row {name} with {' and '.join(bounds)}")
     return rows
+
+
+def read_linearity_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"no limits file at {path}")
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SpecError(f"{path} has no readable [[spec]] rows: {error}") from None
+    limits = {}
+    for name in ("dnl", "inl"):
+        row = rows.get(name, {})
+        if not isinstance(row.get("max"), (int, float)) or not isinstance(row.get("samples"), int):
+            raise SpecError(f"{path} lacks the row {name} with max and samples")
+        limits[name] = float(row["max"])
+        limits[f"{name}_samples"] = row["samples"]
+    if limits["dnl_samples"] != limits["inl_samples"]:
+        raise SpecError(f"{path}: the dnl and inl rows draw different sample counts")
+    return {"dnl": limits["dnl"], "inl": limits["inl"], "samples": limits["dnl_samples"]}
