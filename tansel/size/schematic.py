@@ -13,8 +13,11 @@ XSCHEM_VERSION = "3.4.7"
 KIT_SYMBOLS = {
     "sky130_fd_pr__nfet_g5v0d10v5": "nfet_g5v0d10v5",
     "sky130_fd_pr__pfet_g5v0d10v5": "pfet_g5v0d10v5",
-    "sky130_fd_pr__res_xhigh_po_1p41": "res_xhigh_po_1p41",
     "sky130_fd_pr__res_xhigh_po_0p35": "res_xhigh_po_0p35",
+    "sky130_fd_pr__res_xhigh_po_0p69": "res_xhigh_po_0p69",
+    "sky130_fd_pr__res_xhigh_po_1p41": "res_xhigh_po_1p41",
+    "sky130_fd_pr__res_xhigh_po_2p85": "res_xhigh_po_2p85",
+    "sky130_fd_pr__res_xhigh_po_5p73": "res_xhigh_po_5p73",
 }
 PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
@@ -103,21 +106,24 @@ def header(generator):
     return [f"v {{xschem version={XSCHEM_VERSION} file_version=1.2 made by: {escape(generator)}", "}"]
 
 
-def core_mapping(subcircuits):
-    for name in (TOP, CORE):
+def core_mapping(subcircuits, top=TOP, core=CORE):
+    for name in (top, core or top):
         if name not in subcircuits:
             raise SchematicError(f"the netlist has no subcircuit '{name}'")
-    core = subcircuits[CORE]
-    instances = [netlist.split_words(words) for words in subcircuits[TOP].lines]
-    if len(instances) != 1 or instances[0][0][-1:] != [CORE]:
-        raise SchematicError(f"subcircuit '{TOP}' must hold one instance of '{CORE}' and nothing else")
+
+    # a cell without a wrapper draws its own devices under its own port names
+    if core is None:
+        return {port: port for port in subcircuits[top].ports}
+    instances = [netlist.split_words(words) for words in subcircuits[top].lines]
+    if len(instances) != 1 or instances[0][0][-1:] != [core]:
+        raise SchematicError(f"subcircuit '{top}' must hold one instance of '{core}' and nothing else")
     positional, parameters = instances[0]
     if parameters:
-        raise SchematicError(f"{TOP}: the '{CORE}' instance carries parameters, which a drawing cannot show")
+        raise SchematicError(f"{top}: the '{core}' instance carries parameters, which a drawing cannot show")
     nets = positional[:-1]
-    if len(nets) != len(core.ports):
-        raise SchematicError(f"{TOP}: {len(nets)} nets for the {len(core.ports)} ports of {CORE}")
-    return dict(zip(core.ports, nets))
+    if len(nets) != len(subcircuits[core].ports):
+        raise SchematicError(f"{top}: {len(nets)} nets for the {len(subcircuits[core].ports)} ports of {core}")
+    return dict(zip(subcircuits[core].ports, nets))
 
 
 def with_mult(symbol):
@@ -258,10 +264,11 @@ def included_cells(path):
     return includes
 
 
-def read_parts(netlist_path, subcircuits):
-    mapping = core_mapping(subcircuits)
-    core = subcircuits[CORE]
-    titles = group_titles(netlist_path, CORE)
+def read_parts(netlist_path, subcircuits, top=TOP, core_name=CORE):
+    mapping = core_mapping(subcircuits, top, core_name)
+    drawn = core_name or top
+    core = subcircuits[drawn]
+    titles = group_titles(netlist_path, drawn)
     folder = kit_symbol_folder()
     kit_symbols = {}
     block_symbols = {}
@@ -270,7 +277,7 @@ def read_parts(netlist_path, subcircuits):
         name = words[0]
         positional, parameters = netlist.split_words(words)
         if len(positional) < 2:
-            raise SchematicError(f"{CORE}: cannot read the element '{' '.join(words)}'")
+            raise SchematicError(f"{drawn}: cannot read the element '{' '.join(words)}'")
         model = positional[-1]
         nets = [mapping.get(net, net) for net in positional[:-1]]
         if model in KIT_SYMBOLS:
@@ -279,7 +286,7 @@ def read_parts(netlist_path, subcircuits):
                 kit_symbols[model] = read_symbol(folder / f"{symbol_name}.sym", f"sky130_fd_pr/{symbol_name}.sym")
             symbol = kit_symbols[model]
             attributes = kit_part(name, model, nets, parameters, symbol)
-        elif model in subcircuits and model not in (TOP, CORE):
+        elif model in subcircuits and model not in (top, drawn):
             if parameters:
                 raise SchematicError(f"{name}: the {model} instance carries parameters, which its block cannot show")
             if len(nets) != len(subcircuits[model].ports):
@@ -297,7 +304,7 @@ def read_parts(netlist_path, subcircuits):
     internal = {net for words in core.lines for net in netlist.split_words(words)[0][:-1]} - set(core.ports)
     clashes = sorted(internal & set(mapping.values()))
     if clashes:
-        raise SchematicError(f"{CORE}'s internal nets {', '.join(clashes)} clash with nets of {TOP}")
+        raise SchematicError(f"{drawn}'s internal nets {', '.join(clashes)} clash with nets of {top}")
     return parts, block_symbols
 
 
@@ -312,13 +319,13 @@ def part_lines(part, x, y, label_numbers):
     return lines
 
 
-def schematic_text(subcircuits, parts, includes, generator):
+def schematic_text(subcircuits, parts, includes, generator, cell=TOP):
     lines = header(generator) + ["G {}", "K {}", "V {}", "S {}", "E {}"]
     label_numbers = itertools.count(1)
 
     # ports in the wrapper's order, which xschem keeps for the .subckt line
-    directions = port_directions(subcircuits, TOP)
-    for index, port in enumerate(subcircuits[TOP].ports):
+    directions = port_directions(subcircuits, cell)
+    for index, port in enumerate(subcircuits[cell].ports):
         attributes = {"name": f"p{index + 1}", "lab": port}
         lines.append(f"C {{{PIN_SYMBOLS[directions[port]]}}} 0 {index * PIN_PITCH} 0 0 "
                      f"{{{attribute_text(attributes)}}}")
@@ -342,7 +349,7 @@ def schematic_text(subcircuits, parts, includes, generator):
     if includes:
         value = "\n".join(includes)
         attributes = {"name": "s1", "only_toplevel": "false", "place": "end", "value": value}
-        y = max(y, len(subcircuits[TOP].ports) * PIN_PITCH) + 60
+        y = max(y, len(subcircuits[cell].ports) * PIN_PITCH) + 60
         lines.append(f"C {{devices/code_shown.sym}} 0 {number_text(y)} 0 0 "
                      f"{{{attribute_text(attributes)}}}")
     return "\n".join(lines) + "\n"
@@ -362,13 +369,13 @@ def block_includes(netlist_path, models):
     return chosen
 
 
-def write_schematic(netlist_path, out_folder, generator):
+def write_schematic(netlist_path, out_folder, generator, top=TOP, core=CORE):
     subcircuits = netlist.parse(netlist_path)
-    parts, block_symbols = read_parts(netlist_path, subcircuits)
+    parts, block_symbols = read_parts(netlist_path, subcircuits, top, core)
     includes = block_includes(netlist_path, set(block_symbols))
     texts = {f"{model}.sym": symbol_text(symbol, model, generator) for model, symbol in block_symbols.items()}
-    texts[f"{TOP}.sym"] = symbol_text(block_symbol(subcircuits, TOP), TOP, generator)
-    texts[f"{TOP}.sch"] = schematic_text(subcircuits, parts, includes, generator)
+    texts[f"{top}.sym"] = symbol_text(block_symbol(subcircuits, top), top, generator)
+    texts[f"{top}.sch"] = schematic_text(subcircuits, parts, includes, generator, top)
 
     # rename the schematic last, so that it never refers to a symbol that is not yet in place
     out = Path(out_folder)
