@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import os
 import shutil
 import subprocess
 import sys
@@ -94,18 +95,65 @@ def structure(arguments):
 def size(arguments):
     from tansel.size import run, write
 
+    if arguments.block == "trimdac":
+        return size_trimdac(arguments)
     if arguments.block != "preamp":
-        raise TanselError(f"no sizing for block '{arguments.block}' yet; the block with one is preamp")
-    generator = f"tansel size {arguments.block} --spec {arguments.spec}"
-    run.size_preamp(arguments.spec, arguments.limits, arguments.lut, arguments.out, arguments.clockgen, generator)
+        raise TanselError(f"no sizing for block '{arguments.block}'; the blocks with one are preamp and trimdac")
+    for option in ("bits", "range"):
+        if getattr(arguments, option) is not None:
+            raise TanselError(f"--{option} is an option of tansel size trimdac only")
+    spec = arguments.spec or "specs/preamp.toml"
+    limits = arguments.limits or "signoff/preamp.limits.toml"
+    out = arguments.out or "build/design/preamp"
+    generator = f"tansel size {arguments.block} --spec {spec}"
+    run.size_preamp(spec, limits, arguments.lut, out, arguments.clockgen, generator)
     for name in ("preamp.spice", "preamp.sch", "sizing.md", "prediction.json"):
-        print(f"wrote {Path(arguments.out) / name}")
+        print(f"wrote {Path(out) / name}")
 
     # the check run prints and records; the prediction test is what judges it
-    comparisons = run.check_design(arguments.out, arguments.benches, arguments.limits)
-    with open(Path(arguments.out) / "sizing.md", "a") as report:
+    comparisons = run.check_design(out, arguments.benches, limits)
+    with open(Path(out) / "sizing.md", "a") as report:
         report.write(write.check_section(comparisons))
     print_comparisons(comparisons)
+    return 0
+
+
+def size_trimdac(arguments):
+    from tansel.size import run, trimdac_check, trimdac_write
+
+    out = Path(arguments.out or "build/design/trimdac")
+    limits = arguments.limits or "signoff/trimdac.limits.toml"
+    if arguments.bits is None or arguments.range is None:
+        run.remove_trimdac(out)
+        raise TanselError("tansel size trimdac needs --bits and --range")
+    generator = f"tansel size trimdac --bits {arguments.bits} --range {arguments.range}"
+    if arguments.spec:
+        generator += f" --spec {arguments.spec}"
+    design = run.size_trimdac(arguments.bits, arguments.range, arguments.spec or "specs/trimdac.toml", limits,
+                              arguments.lut, out, generator)
+    string, switches = design.string, design.switches
+    tt = string.corners["tt"]
+    print(f"unit res_xhigh_po_{string.variant} L = {string.unit_length:g} um, {tt.unit / 1e3:.4g} kohm; end resistors "
+          f"L = {string.end_length:g} um, {tt.end / 1e6:.4g} Mohm; string current {tt.current * 1e6:.3g} uA at tt")
+    print(f"switches nfet and pfet W = {switches.nfet_width:g}/{switches.pfet_width:g} um, L = {switches.length:g} um; "
+          f"full-scale settling to half an LSB " + ", ".join(f"{design.settling[corner] * 1e6:.3g} us at {corner}"
+                                                             for corner in design.settling))
+    for name in run.TRIMDAC_OUTPUTS:
+        print(f"wrote {out / name}")
+
+    # a failed check run leaves no design behind, as a failed sizing does
+    try:
+        comparisons = run.check_trimdac(out, limits)
+        report = out / "sizing.md"
+        partial = out / ".sizing.md.partial"
+        partial.write_text(report.read_text() + trimdac_write.check_section(comparisons))
+        os.replace(partial, report)
+    except BaseException:
+        run.remove_trimdac(out)
+        raise
+    print(trimdac_check.header_line())
+    for comparison in comparisons:
+        print(comparison.line())
     return 0
 
 
@@ -116,18 +164,39 @@ def print_comparisons(comparisons):
 
 
 def predict(arguments):
-    from tansel.size import run
+    from tansel.size import run, trimdac_check
 
-    if arguments.block != "preamp":
-        raise TanselError(f"no prediction test for block '{arguments.block}'; the block with one is preamp")
-    comparisons = run.check_design(arguments.design, arguments.benches, arguments.limits)
-    print_comparisons(comparisons)
-    failed = sorted({comparison.item for comparison in comparisons if not comparison.passed})
+    if arguments.block == "trimdac":
+        comparisons = run.check_trimdac(arguments.design or "build/design/trimdac",
+                                        arguments.limits or "signoff/trimdac.limits.toml")
+        print(trimdac_check.header_line())
+        for comparison in comparisons:
+            print(comparison.line())
+        failed = [comparison.quantity for comparison in comparisons if not comparison.passed]
+    elif arguments.block == "preamp":
+        comparisons = run.check_design(arguments.design or "build/design/preamp", arguments.benches,
+                                       arguments.limits or "signoff/preamp.limits.toml")
+        print_comparisons(comparisons)
+        failed = sorted({comparison.item for comparison in comparisons if not comparison.passed})
+    else:
+        raise TanselError(f"no prediction test for block '{arguments.block}'; the blocks with one are preamp and "
+                          f"trimdac")
     if failed:
         print(f"prediction test FAIL: {', '.join(failed)}")
         return 1
     print("prediction test pass")
     return 0
+
+
+def remove_outputs(arguments):
+    from tansel.size import run
+
+    if arguments.command != "size" or arguments.block not in BLOCKS:
+        return
+    if arguments.block == "trimdac":
+        run.remove_trimdac(Path(arguments.out or "build/design/trimdac"))
+    else:
+        run.remove(Path(arguments.out or "build/design/preamp"))
 
 
 def main(argv=None):
@@ -167,21 +236,26 @@ def main(argv=None):
     shape.add_argument("--gds", default="build/gds/preamp.gds")
     sizing = commands.add_parser("size", help="size a block from its spec file and the lookup tables")
     sizing.add_argument("block")
-    sizing.add_argument("--spec", default="specs/preamp.toml")
-    sizing.add_argument("--limits", default="signoff/preamp.limits.toml")
+    sizing.add_argument("--spec", default=None, help="default: specs/BLOCK.toml")
+    sizing.add_argument("--limits", default=None, help="default: signoff/BLOCK.limits.toml")
     sizing.add_argument("--lut", default="build/lut")
-    sizing.add_argument("--out", default="build/design/preamp")
+    sizing.add_argument("--out", default=None, help="default: build/design/BLOCK")
+    sizing.add_argument("--bits", default=None, help="trimdac: code width, 1 to 8")
+    sizing.add_argument("--range", default=None, help="trimdac: span of the string at tt, in volts")
     sizing.add_argument("--clockgen", default="design/preamp/clockgen.spice")
     sizing.add_argument("--benches", default="benches/preamp")
     prediction = commands.add_parser("predict", help="simulate the sized netlist at tt and hold it to the prediction")
     prediction.add_argument("block")
-    prediction.add_argument("--design", default="build/design/preamp")
-    prediction.add_argument("--limits", default="signoff/preamp.limits.toml")
+    prediction.add_argument("--design", default=None, help="default: build/design/BLOCK")
+    prediction.add_argument("--limits", default=None, help="default: signoff/BLOCK.limits.toml")
     prediction.add_argument("--benches", default="benches/preamp")
-    arguments = parser.parse_args(argv)
+    arguments, unknown = parser.parse_known_args(argv)
     arguments.argv = argv
 
     try:
+        if unknown:
+            remove_outputs(arguments)
+            raise TanselError(f"unknown option {' '.join(unknown)}")
         if arguments.command == "signoff":
             return run_signoff(arguments.block)
         if arguments.command == "lut" and arguments.lut_command == "build":

@@ -3,9 +3,9 @@ import shutil
 from pathlib import Path
 
 from tansel.lut.table import Library
-from tansel.size import check, preamp, spec as specification, write
+from tansel.size import check, preamp, spec as specification, trimdac, trimdac_check, trimdac_write, write
 from tansel.size.devices import DEVICES, Operating, SizingError
-from tansel.size.resistors import measure_corners
+from tansel.size.resistors import measure_corners, read_mismatch
 from tansel.spice import read_corners
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -81,3 +81,66 @@ def check_design(design_folder, benches, limits_path, corner="tt"):
     corners = read_corners(limits_path)
     simulated = check.simulate(netlist, prediction, corners[corner], benches)
     return check.compare(prediction, simulated)
+
+
+TRIMDAC_OUTPUTS = ("trimdac.spice", "trimdac.sch", "trimdac.sym", "sizing.md", "prediction.json")
+
+
+def remove_trimdac(folder):
+    for name in TRIMDAC_OUTPUTS:
+        for path in (Path(folder) / name, Path(folder) / f".{name}.partial"):
+            path.unlink(missing_ok=True)
+
+
+def trimdac_context(spec_path, limits_path, lut_folder):
+    spec = specification.load(spec_path, specification.TRIMDAC_KEYS, set())
+    limits = specification.read_linearity_limits(limits_path)
+    corners = read_corners(limits_path)
+    missing = [name for name in trimdac.CORNERS if name not in corners]
+    if missing:
+        raise SizingError(f"{limits_path} has no corner {', '.join(missing)}")
+    corners = {name: corners[name] for name in trimdac.CORNERS}
+    library = Library(lut_folder)
+    for name in trimdac.CORNERS:
+        for device in DEVICES.values():
+            library.table(device, name)
+    return trimdac.Context(spec, limits, corners, None, read_mismatch(), library)
+
+
+def size_trimdac(bits, span, spec_path, limits_path, lut_folder, out_folder, generator):
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    remove_trimdac(out)
+    try:
+        request = trimdac.read_request(bits, span)
+        context = trimdac_context(spec_path, limits_path, lut_folder)
+        trimdac.check_span(context, request)
+        context.lines = measure_corners(list(context.corners.values()))
+        design = trimdac.size(context, request)
+
+        texts = {"trimdac.spice": trimdac_write.netlist(design, generator),
+                 "sizing.md": trimdac_write.report(design, context.spec, context.limits, context.corners,
+                                                   context.mismatch, generator),
+                 "prediction.json": trimdac_write.prediction_data(design, context.spec, context.corners, generator)}
+        for name, text in texts.items():
+            (out / f".{name}.partial").write_text(text)
+        for name in texts:
+            os.replace(out / f".{name}.partial", out / name)
+
+        from tansel.size.schematic import write_schematic
+        write_schematic(out / "trimdac.spice", out, generator, "trimdac", None)
+    except BaseException:
+        remove_trimdac(out)
+        raise
+    return design
+
+
+def check_trimdac(design_folder, limits_path, corner="tt", folder=None):
+    design = Path(design_folder)
+    prediction = trimdac_check.read_prediction(design / "prediction.json")
+    netlist = design / "trimdac.spice"
+    if not netlist.is_file():
+        raise trimdac_check.CheckError(f"no netlist at {netlist}")
+    corners = read_corners(limits_path)
+    simulated = trimdac_check.simulate(netlist, prediction, corners[corner], folder)
+    return trimdac_check.compare(prediction, simulated)
