@@ -53,3 +53,14 @@ def sized_design(sizing_tables):
         subprocess.run([sys.executable, "-m", "tansel.cli", "size", "preamp", "--spec", "specs/preamp.toml"],
                        cwd=ROOT, check=True)
     return folder
+
+
+@pytest.fixture(scope="session")
+def sized_trimdac(sizing_tables):
+    folder = ROOT / "build" / "design" / "trimdac"
+
+    # CI sizes the trim DAC before pytest; a bare pytest run sizes it here
+    if not (folder / "prediction.json").is_file():
+        subprocess.run([sys.executable, "-m", "tansel.cli", "size", "trimdac", "--bits", "6", "--range", "0.3"],
+                       cwd=ROOT, check=True)
+    return folder
