@@ -8,14 +8,19 @@ lut:
 
 size:
 	$(TANSEL) size preamp --spec specs/preamp.toml
+	$(TANSEL) size trimdac --bits 6 --range 0.3
 
 # the committed netlist, schematic and symbols are refreshed only on request, so that signoff's rebuilt check compares them
 update:
 	cp build/design/preamp/preamp.spice build/design/preamp/preamp.sch build/design/preamp/preamp.sym \
 		build/design/preamp/clockgen.sym design/preamp/
+	mkdir -p design/trimdac
+	cp build/design/trimdac/trimdac.spice build/design/trimdac/trimdac.sch build/design/trimdac/trimdac.sym \
+		design/trimdac/
 
 predict:
 	$(TANSEL) predict preamp
+	$(TANSEL) predict trimdac
 
 layout:
 	$(TANSEL) layout preamp

@@ -26,6 +26,10 @@ Pass the tests alone:
 
 `tansel size preamp --spec specs/preamp.toml` (also `make size`) sizes the preamp from the design targets in specs/preamp.toml, the limits in signoff/preamp.limits.toml and the lookup tables. It writes the netlist, an xschem schematic, a sizing report and its predictions to build/design/preamp/, then runs ngspice at tt and prints each prediction beside the simulated figure. It also writes the block's xschem symbol, preamp.sym, beside the schematic. `make update` copies the netlist, schematic and symbols to design/preamp/, which the layout and signoff read. `tansel predict preamp` (also `make predict`) is the prediction test, which fails when a device or the block strays from its prediction. `tansel layout preamp` (also `make layout`) draws design/preamp/preamp.spice with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. `tansel structure preamp` (also `make structure`) checks the layout's deep n-well, its p+ ring, the input pair's common centroid and its dummies. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded and bridge benches that signoff runs at tt, ss_hot and ff_cold, and the offset, psrr and cmrr benches that it runs at 40 mismatch samples at tt. `python3 studies/mismatch_summary.py build/signoff/preamp/spec/BENCH` prints the mean, spread and extremes of a mismatch bench's figures. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
 
+## Trim DAC
+
+`tansel size trimdac --bits 6 --range 0.3` (also part of `make size`) sizes the resistor-string DAC from its code width, the span of its string at tt, the design targets in specs/trimdac.toml and the limits in signoff/trimdac.limits.toml. It chooses the unit resistor from the kit's res_xhigh_po mismatch terms, the end resistors from the span and the tree's switches from the settling of a full-scale code step, and writes the netlist, an xschem schematic and symbol, a sizing report and its predictions to build/design/trimdac/. It then runs ngspice at tt and prints the unit resistance, LSB, span, spread of DNL over six mismatch samples and settling time beside their predictions. `make update` copies the netlist, schematic and symbol to design/trimdac/. `tansel predict trimdac` is its prediction test, which fails when a figure strays more than 15% from its prediction.
+
 ## State
 
-The lookup tables, the sizing tool with its prediction test, the preamp netlist it writes, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, every specification row is met after extraction at tt, ss_hot and ff_cold and over 40 mismatch samples, and every planted fault is caught, so `signoff run signoff/preamp.toml` ends in SIGNOFF PASS. What stays open is listed in signoff/pending: the trim DAC's sizing and layout, the views and verify commands, the benches and views not built yet, and the listed misses.
+The lookup tables, the sizing tool with its prediction test, the preamp netlist it writes, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, every specification row is met after extraction at tt, ss_hot and ff_cold and over 40 mismatch samples, and every planted fault is caught, so `signoff run signoff/preamp.toml` ends in SIGNOFF PASS. What stays open is listed in signoff/pending: the trim DAC's layout, the views and verify commands, the benches and views not built yet, and the listed misses.
