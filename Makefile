@@ -39,7 +39,7 @@ lut-cases:
 test:
 	python3 -m pytest -q
 
-STUDIES = clockgen_gap_tt clockgen_gap_ss clockgen_gap_ff sensor_chopping
+STUDIES = clockgen_gap_tt clockgen_gap_ss clockgen_gap_ff sensor_chopping trimdac_settling
 
 # one run folder per deck, so that ngspice writes nothing into the repository
 studies:

@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
-SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 
 
 class SummaryError(Exception):
@@ -33,14 +32,15 @@ def read_sample(folder):
     return figures
 
 
-def read_samples(bench_folder):
+def read_samples(bench_folder, corner="tt"):
+    pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
     samples = {}
-    for folder in sorted(Path(bench_folder).glob("tt_sample_*")):
-        match = SAMPLE.match(folder.name)
+    for folder in sorted(Path(bench_folder).glob(f"{corner}_sample_*")):
+        match = pattern.match(folder.name)
         if match:
             samples[int(match.group(1))] = read_sample(folder)
     if not samples:
-        raise SummaryError(f"no tt_sample_N folders in {bench_folder}")
+        raise SummaryError(f"no {corner}_sample_N folders in {bench_folder}")
     names = set().union(*samples.values())
     for number, figures in samples.items():
         missing = sorted(names - set(figures))
@@ -69,10 +69,11 @@ def main():
                                                  "mismatch samples, from a signoff run folder")
     parser.add_argument("bench_folder", help="for example build/signoff/preamp/spec/offset")
     parser.add_argument("--against", help="a second run of the same samples; prints each figure's largest change")
+    parser.add_argument("--corner", default="tt", help="the corner whose samples are read")
     arguments = parser.parse_args()
     try:
-        samples = read_samples(arguments.bench_folder)
-        other = read_samples(arguments.against) if arguments.against else None
+        samples = read_samples(arguments.bench_folder, arguments.corner)
+        other = read_samples(arguments.against, arguments.corner) if arguments.against else None
         for name in sorted(set().union(*samples.values())):
             row = summary(samples, name)
             line = (f"{name}: {row['count']} samples, mean {row['mean']:.5g}, sigma {row['sigma']:.4g}, "

@@ -8,9 +8,9 @@ from conftest import ROOT
 SCRIPT = ROOT / "studies" / "mismatch_summary.py"
 
 
-def write_run(folder, samples, post=None):
+def write_run(folder, samples, post=None, corner="tt"):
     for number, lines in samples.items():
-        sample = folder / f"tt_sample_{number}"
+        sample = folder / f"{corner}_sample_{number}"
         sample.mkdir(parents=True)
         (sample / "run.log").write_text("residue  =  -1.7e-05 from=  6e-06 to=  1.6e-05\n" + "\n".join(lines) + "\n")
         if post:
@@ -69,3 +69,13 @@ def test_runs_of_different_samples_fail(tmp_path):
     other = write_run(tmp_path / "b", {1: ["residue_uv = 10"]})
     result, lines = summarise(clean, "--against", other)
     assert result.returncode == 1 and "different samples" in result.stderr
+
+
+def test_corner_reads_only_its_own_samples(tmp_path):
+    folder = write_run(tmp_path / "run", {1: ["dnl_lsb = 0.05"], 2: ["dnl_lsb = 0.07"]}, corner="ss_hot")
+    write_run(tmp_path / "run", {1: ["dnl_lsb = 0.5"]}, corner="ss_hot_extra")
+    result, lines = summarise(folder, "--corner", "ss_hot")
+    assert result.returncode == 0, result.stderr
+    assert lines["dnl_lsb"].startswith("dnl_lsb: 2 samples, mean 0.06,")
+    result, lines = summarise(folder)
+    assert result.returncode == 1 and "no tt_sample_N folders" in result.stderr
