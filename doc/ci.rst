@@ -3,10 +3,11 @@ CI
 
 .ci/run installs the package with its test extra, creates $HOME/.xschem,
 builds the fourteen lookup tables with ``make lut``, sizes the preamp with
-``make size``, draws its layout from the committed netlist and checks its
-structure with ``make layout`` and ``make structure`` (the layout step), runs
-``signoff run signoff/preamp.toml`` whole, runs pytest and prints
-signoff/pending and the wall time of each step. The sign-off step checks DRC,
+``make size``, which also sizes the trim DAC, draws the preamp's layout from the
+committed netlist and checks its structure with ``make layout`` and ``make
+structure`` (the layout step), runs ``signoff run signoff/preamp.toml`` whole,
+then ``signoff run signoff/trimdac.toml`` whole (the trimdac step), runs pytest
+and prints signoff/pending and the wall time of each step. The sign-off step checks DRC,
 LVS and the LEF abstract, extracts both cells, runs every bench on the
 extracted netlists at tt, ss_hot and ff_cold and the mismatch benches at 40
 samples at tt, and then runs each planted fault, which is most of its time.

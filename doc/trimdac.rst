@@ -1,0 +1,326 @@
+Trim DAC
+========
+
+Design
+------
+
+The trim DAC sets the two offset-compensation voltages of the readout's later
+stage, which the client's thesis sets by hand. One string of 64 equal
+res_xhigh_po unit resistors spans 300 mV around vdd/2, and two equal, much
+longer resistors of the same variant tie its ends to vdd and vss. Each output
+has its own binary tree of transmission gates, six levels deep with the MSB at
+the output, driven by its code and the code's complement from one inverter per
+bit inside the block. The outputs draw no current from the taps, so the trees
+add no static error. Units and end resistors are one material at one width, so
+the span is a fixed fraction of vdd.
+
+The netlist is design/trimdac/trimdac.spice, written by ``tansel size trimdac
+--bits 6 --range 0.3`` from the design targets in specs/trimdac.toml, the
+limits in signoff/trimdac.limits.toml and the lookup tables. The same command
+writes the xschem schematic and symbol beside it. The block has no layout yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V, as the preamp
+   * - codep[5:0]
+     - input
+     - 3.3 V logic, the code of vtunep, MSB first
+   * - coden[5:0]
+     - input
+     - 3.3 V logic, the code of vtunen, MSB first
+   * - vtunep, vtunen
+     - output
+     - trim voltages, high impedance, 1 pF as their bench load
+
+Code 0 gives the lowest tap and code 63 the highest. The port order in the
+netlist and the symbol is vdd, vss, codep[5] to codep[0], coden[5] to
+coden[0], vtunep, vtunen.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Model
+     - W (um)
+     - L (um)
+     - Count
+   * - unit resistors xru0 to xru63
+     - res_xhigh_po_1p41
+     - 1.41
+     - 3.3
+     - 64
+   * - end resistors xrtop and xrbot
+     - res_xhigh_po_1p41
+     - 1.41
+     - 1062.9
+     - 2
+   * - inverter nfets
+     - nfet_g5v0d10v5
+     - 1
+     - 0.5
+     - 12
+   * - inverter pfets
+     - pfet_g5v0d10v5
+     - 2
+     - 0.5
+     - 12
+   * - tree nfets
+     - nfet_g5v0d10v5
+     - 0.75
+     - 0.5
+     - 252
+   * - tree pfets
+     - pfet_g5v0d10v5
+     - 0.75
+     - 0.5
+     - 252
+
+Sizing
+------
+
+The sizing tries the fixed-width res_xhigh_po variants narrowest first and
+takes the first whose full-scale settling meets the target of 20 us at every
+corner. For each width the unit's length comes from the kit's mismatch, the end
+resistors from the span and the switches from the tree's resistance. The
+0.35 um variant settled in 228 us and the 0.69 um variant in 50 us at ss_hot,
+so the units are 1.41 um wide. build/design/trimdac/sizing.md gives each step.
+
+The unit is the shortest on the 0.05 um grid whose predicted worst DNL and INL
+of 40 samples keep half of the specification's margin at every corner, at most
+0.125 LSB of DNL and 0.25 LSB of INL. The prediction takes the unit's relative
+spread from the kit's body and head mismatch terms and turns it into the
+expected largest magnitude of 63 × 40 normal draws for DNL and of 40 random
+walks tied at both ends for INL. The INL term binds, at 0.249 LSB predicted
+at tt.
+
+The switches are the narrowest on the grid whose closed path of six gates
+stays within a tenth of the smallest source resistance of a tap at every
+corner. A wider switch only adds capacitance that the end resistors must
+charge, so it settles more slowly. The settling target of 20 us is far beyond
+what a trim set by hand needs. It leaves room for a tester that steps the code
+during calibration at some tens of kHz, and it keeps the string current near
+the 1 uA budgeted in the section Trim DAC of "TANSEL architecture".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - Unit (kohm)
+     - End (Mohm)
+     - String current (uA)
+     - LSB (mV)
+     - Span (mV)
+   * - tt
+     - 3.3
+     - 4.907
+     - 1.57
+     - 0.955
+     - 4.688
+     - 295.3
+   * - ss_hot
+     - 3.0
+     - 5.613
+     - 1.806
+     - 0.756
+     - 4.241
+     - 267.2
+   * - ff_cold
+     - 3.6
+     - 4.171
+     - 1.335
+     - 1.23
+     - 5.114
+     - 322.2
+
+After sizing, the command runs ngspice on the written netlist at tt and prints
+each prediction beside the simulated figure. ``tansel predict trimdac`` repeats
+that check and fails when a figure strays more than 15% from its prediction.
+The check run steps the code by alter and an operating point per code, each
+started from node sets on the taps, and takes its DNL spread from seeds 1 to 6.
+The table is the one ``make size`` printed for the committed netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Predicted
+     - ngspice at tt
+     - Error
+   * - unit resistance
+     - 4.907 kohm
+     - 4.914 kohm
+     - +0.1%
+   * - LSB
+     - 4.688 mV
+     - 4.700 mV
+     - +0.3%
+   * - span
+     - 295.3 mV
+     - 296.1 mV
+     - +0.3%
+   * - DNL spread
+     - 0.0209 LSB
+     - 0.0203 LSB
+     - -2.5%
+   * - settling
+     - 10.30 us
+     - 10.26 us
+     - -0.4%
+
+Linearity bench
+---------------
+
+benches/trimdac/linearity.sp sweeps a code voltage from 0 to 63 in one .dc
+analysis. Behavioural sources in the bench turn the rounded code into the six
+bits of both codes, so both outputs take the same code at once. The deck writes
+the two outputs to taps.txt, and benches/trimdac/linearity.py fits a line
+through code 0 and code 63 of each output and prints the largest DNL and INL
+magnitude over all codes of both outputs (dnl_lsb, inl_lsb) and the span of the
+output further from the nominal 300 mV (span_mv). A short, garbled or missing
+tap file fails the run.
+
+A plain .dc sweep lands on false states. After the trees switch, Newton started
+from the previous code throws the taps by tens of volts through their megohm
+source. The kit's res_xhigh_po body resistance falls with the voltage across it
+and turns negative above about 25 V for a 3.3 um unit, so a few units then
+power the string and ngspice converges on a state with taps between -7 and
++14 V. The draft of the bench read wrong taps at 42 of the 64 codes at tt.
+Tighter tolerances, a larger gmin, rshunt, smoothed bit edges and junction
+areas on the switches left it, and linear resistors or ideal switches removed
+it. The bench therefore sets ``.option noopiter gminfactor=100 reltol=1e-5
+sparse``. With noopiter and gmin stepping left on, ngspice solves every sweep
+point afresh by gmin stepping from zero, so no code inherits a false state.
+The KLU solver under the same stepping did land on such states, so the deck
+names Sparse. On the hand-written stand-in netlist that the bench was drafted
+on, 120 runs at seeds 1 to 40 at the three corners and about 330 more read no
+wrong code, and the taps agreed with an ideal-switch reference to 11 uV. These
+probes were scratch decks and were not kept. A run takes about 5 s.
+
+The taps move with the code by up to about 14 uV, 0.003 LSB, because the
+switches carry no junction area in the schematic and ngspice's gmin stands in
+for junction leakage. The nominal DNL of 0.0025 LSB is that floor.
+
+Linearity over mismatch
+-----------------------
+
+``signoff sim signoff/trimdac.toml linearity --schematic --samples 40 --out
+build/signoff/dac_mc`` ran the bench on the committed schematic at 40 mismatch
+samples at each corner at commit abf220c with the bench of commit ff436fa, and
+``python3 studies/mismatch_summary.py build/signoff/dac_mc/spec/linearity
+--corner CORNER`` summarised each corner. ``signoff run
+signoff/trimdac.toml`` draws the same samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Worst (sample)
+     - Mean
+     - Sigma
+     - Predicted worst
+     - Limit
+   * - dnl_lsb
+     - tt
+     - 0.0674 (14)
+     - 0.0526
+     - 0.0073
+     - 0.0768
+     - 0.25
+   * - dnl_lsb
+     - ss_hot
+     - 0.0679 (14)
+     - 0.0528
+     - 0.0072
+     - 0.0771
+     - 0.25
+   * - dnl_lsb
+     - ff_cold
+     - 0.0673 (14)
+     - 0.0525
+     - 0.0073
+     - 0.0767
+     - 0.25
+   * - inl_lsb
+     - tt
+     - 0.246 (27)
+     - 0.124
+     - 0.036
+     - 0.249
+     - 0.5
+   * - inl_lsb
+     - ss_hot
+     - 0.247 (27)
+     - 0.124
+     - 0.036
+     - 0.250
+     - 0.5
+   * - inl_lsb
+     - ff_cold
+     - 0.246 (27)
+     - 0.124
+     - 0.036
+     - 0.249
+     - 0.5
+
+Both rows are met on the schematic at every corner. They stay on
+signoff/pending until the layout exists, because the limits hold them on the
+extracted netlist. A sample draws nearly the same relative mismatch at every
+corner, so the three corners agree to within 1%. The worst DNL reads 12% under
+its prediction and the worst INL 1% under.
+
+Span
+----
+
+The span row asks for 285 to 315 mV from code 0 to code 63 and is a stretch
+row. The span follows vdd, so it reads 296.1 mV at tt, 267.9 mV at ss_hot and
+323.0 mV at ff_cold without mismatch, and misses at ss_hot and ff_cold, as
+"TANSEL architecture" expects. Over the 40 samples it reads 294.4 to 298.1,
+266.3 to 269.7 and 321.2 to 325.2 mV at the three corners. An absolute span
+needs the bandgap of the next release.
+
+Settling
+--------
+
+studies/trimdac_settling.sp steps every bit of both codes from 0 to 1 at 2 us,
+so both outputs go from code 0 to code 63 into 1 pF each, at tt. It prints the
+LSB and the time after the step until vtunep stays within half an LSB of its
+final value. ``make studies`` read lsb_mv = 4.70 and settle_us = 10.4, beside
+the sizing's prediction of 10.30 us and its check run's 10.26 us. The outputs
+settle through the end resistors, which also charge every tree node on the
+string, so the time grows with the switches' width. A trim set by hand sees no
+part of it.
+
+Hand checks
+-----------
+
+tests/test_linearity.py holds the DNL and INL arithmetic to a hand-made list of
+64 taps with known errors. One tap moved by a quarter of an LSB gives +0.25 and
+-0.25 LSB of DNL on its two steps and 0.25 LSB of INL. Two swapped taps give a
+negative step, -2 LSB of DNL between +1 on either side, and ±1 LSB of INL. The
+top tap moved by 0.63 LSB stretches the fitted LSB by 1%, which gives -0.0099
+LSB on every lower step, +0.614 on the top step and -0.614 LSB of INL at code
+62. Each expected figure is worked out in the test's comments.
+
+The DNL spread was compared once with Pelgrom's law, by hand. The kit varies
+the body of each res_xhigh_po by sw_mm_sky130_fd_pr__res_xhigh_po = 4.64%·um
+over sqrt(W·L). For the 1.41 by 3.3 um unit that is 4.64/sqrt(4.653) =
+2.151%. The two heads, about 68 ohm each at tt, take 2.8% of the unit's 4.91
+kohm, and the kit draws them together by 6.3%·um^0.5 over sqrt(W), 5.3%. The
+unit's spread is then sqrt((0.972 × 2.151)² + (0.028 × 5.3)²) = 2.10%, and the
+DNL of one step over the endpoint fit spreads by 2.10%·sqrt(1 - 1/63) = 0.0208
+LSB. The sizing predicts 0.0209 LSB and its check run read 0.0203 LSB over
+seeds 1 to 6.
