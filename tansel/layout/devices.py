@@ -60,8 +60,8 @@ def mos_cell(kind, finger, length, fingers=1):
     return Cell(GENERATORS[kind], finger, length, fingers)
 
 
-def resistor_cell(model, length):
-    first = max(1, math.ceil(length / LONGEST_STRIPE - 1e-9))
+def resistor_cell(model, length, longest=LONGEST_STRIPE):
+    first = max(1, math.ceil(length / longest - 1e-9))
     for stripes in range(first, first + 20):
         if on_grid(length / stripes):
             return Cell(GENERATORS[model], 0, round(length / stripes, 3), stripes)

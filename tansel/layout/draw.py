@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -309,6 +310,43 @@ def route_row(canvas, row, channel_bottom, order=None):
             row.shields.append((net, level))
         else:
             row.tracks[net] = level
+    row.spans = draw_drops(canvas, row)
+    return channel_bottom + 0.6 + len(entries) * PITCH
+
+
+def pack_row(canvas, row, channel_bottom, risers=None, reach=None):
+    risers = risers or {}
+    reach = reach or {}
+    positions = {}
+    for net, position, _ in row.drops:
+        positions.setdefault(net, []).append(position)
+    for net, places in risers.items():
+        positions.setdefault(net, []).extend(places)
+    for net, x in reach.items():
+        if net in positions:
+            positions[net].append(x)
+
+    # nets whose tracks do not overlap share a level, left edge first
+    ends = []
+    row.tracks = {}
+    row.shields = []
+    for net, places in sorted(positions.items(), key=lambda item: (min(item[1]), max(item[1]), item[0])):
+        low, high = min(places), max(places)
+        level = next((index for index, end in enumerate(ends) if end + PITCH <= low + 1e-9), len(ends))
+        if level == len(ends):
+            ends.append(high)
+        else:
+            ends[level] = high
+        row.tracks[net] = channel_bottom + 0.6 + level * PITCH
+    spans = draw_drops(canvas, row)
+    for net, places in risers.items():
+        low, high = spans.get(net, (min(places), max(places)))
+        spans[net] = (min(low, *places), max(high, *places))
+    row.spans = spans
+    return channel_bottom + 0.6 + len(ends) * PITCH
+
+
+def draw_drops(canvas, row):
     spans = {}
     for net, position, levels in row.drops:
         track = row.tracks[net]
@@ -318,8 +356,7 @@ def route_row(canvas, row, channel_bottom, order=None):
         canvas.via3(position, track)
         low, high = spans.get(net, (position, position))
         spans[net] = (min(low, position), max(high, position))
-    row.spans = spans
-    return channel_bottom + 0.6 + len(entries) * PITCH
+    return spans
 
 
 def draw_tracks(canvas, row, spines):
@@ -334,6 +371,7 @@ def draw_tracks(canvas, row, spines):
     for net, (low, high) in spans.items():
         track = row.tracks[net]
         if net in spines:
+            low = min(low, spines[net].x)
             high = max(high, spines[net].x)
             spines[net].levels.append(track)
             canvas.via3(spines[net].x, track)
@@ -429,3 +467,34 @@ def wire_pair_row(canvas, geometry, x, y, pattern, gates, drains, tail, dummies=
         canvas.box("met1", outer[0], outer[3] - 0.1, outer[2], pad[3])
         canvas.box("met1", min(outer[0], pad[0]), pad[1], max(outer[2], pad[2]), pad[3])
     return anchors
+
+
+def write_views(layout, cells, pins, out_folder, views_folder):
+    from tansel.layout import lef
+
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    views_folder = Path(views_folder)
+    views_folder.mkdir(parents=True, exist_ok=True)
+    written = []
+
+    # every file is written aside first, so that a failure leaves none of them behind
+    try:
+        for cell, ports in cells:
+            target = out_folder / f"{cell.name}.gds"
+            partial = out_folder / f".{cell.name}.gds.partial"
+            options = db.SaveLayoutOptions()
+            options.select_cell(cell.cell_index())
+            layout.write(str(partial), options)
+            written.append((partial, target))
+            abstract = views_folder / f"{cell.name}.lef"
+            partial = views_folder / f".{cell.name}.lef.partial"
+            lef.write(layout, cell, ports, pins, partial)
+            written.append((partial, abstract))
+        for partial, target in written:
+            partial.replace(target)
+    finally:
+        for partial, _ in written:
+            if partial.exists():
+                partial.unlink()
+    return [target for _, target in written]

@@ -5,7 +5,7 @@ import klayout.db as db
 from tansel import netlist
 from tansel.layout import devices as generators
 from tansel.layout import remove_outputs
-from tansel.layout import draw, lef
+from tansel.layout import draw
 from tansel.layout.draw import CELL_GAP, PITCH, Canvas, LayoutError, Row, Spine
 
 PAIR = ("xm1", "xm2")
@@ -332,30 +332,7 @@ def build(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
             raise LayoutError(f"port {net} of preamp is not a port of preamp_core")
         canvas.label(net, *labels[net])
 
-    out_folder = Path(out_folder)
-    out_folder.mkdir(parents=True, exist_ok=True)
-    views_folder = Path(views_folder)
-    views_folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    try:
-        for cell, cell_ports in ((core, ports), (top, top_ports)):
-            target = out_folder / f"{cell.name}.gds"
-            partial = out_folder / f".{cell.name}.gds.partial"
-            options = db.SaveLayoutOptions()
-            options.select_cell(cell.cell_index())
-            layout.write(str(partial), options)
-            written.append((partial, target))
-            abstract = views_folder / f"{cell.name}.lef"
-            partial = views_folder / f".{cell.name}.lef.partial"
-            lef.write(layout, cell, cell_ports, pins, partial)
-            written.append((partial, abstract))
-        for partial, target in written:
-            partial.replace(target)
-    finally:
-        for partial, _ in written:
-            if partial.exists():
-                partial.unlink()
-    return [target for _, target in written]
+    return draw.write_views(layout, ((core, ports), (top, top_ports)), pins, out_folder, views_folder)
 
 
 def layout_preamp(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
