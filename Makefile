@@ -24,6 +24,7 @@ predict:
 
 layout:
 	$(TANSEL) layout preamp
+	$(TANSEL) layout trimdac
 
 structure:
 	$(TANSEL) structure preamp

@@ -67,17 +67,25 @@ def layout_module(name):
         raise TanselError("KLayout's Python module klayout.db is not installed") from None
 
 
+LAYOUT_CELLS = {"preamp": ("preamp", "preamp_core"), "trimdac": ("trimdac",)}
+
+
 def layout(arguments):
     from tansel.layout import remove_outputs
 
-    if arguments.block != "preamp":
-        raise TanselError(f"no layout generator for block '{arguments.block}'; the block with one is preamp")
+    block = arguments.block
+    if block not in LAYOUT_CELLS:
+        raise TanselError(f"no layout generator for block '{block}'; the blocks with one are "
+                          f"{' and '.join(LAYOUT_CELLS)}")
+    netlist_path = arguments.netlist or f"design/{block}/{block}.spice"
+    work = arguments.work or f"build/layout/{block}"
+    views = arguments.views or f"build/views/{block}"
     try:
-        preamp = layout_module("preamp")
+        generator = layout_module(block)
     except TanselError:
-        remove_outputs(arguments.out, arguments.views)
+        remove_outputs(arguments.out, views, LAYOUT_CELLS[block])
         raise
-    written = preamp.layout_preamp(arguments.netlist, arguments.out, arguments.work, arguments.views)
+    written = getattr(generator, f"layout_{block}")(netlist_path, arguments.out, work, views)
     for path in written:
         print(f"wrote {path}")
     return 0
@@ -227,10 +235,10 @@ def main(argv=None):
     lookup.add_argument("--folder", default="build/lut")
     draw = commands.add_parser("layout", help="draw a block's layout and write build/gds/CELL.gds")
     draw.add_argument("block")
-    draw.add_argument("--netlist", default="design/preamp/preamp.spice")
+    draw.add_argument("--netlist", default=None, help="default: design/BLOCK/BLOCK.spice")
     draw.add_argument("--out", default="build/gds")
-    draw.add_argument("--work", default="build/layout/preamp")
-    draw.add_argument("--views", default="build/views/preamp")
+    draw.add_argument("--work", default=None, help="default: build/layout/BLOCK")
+    draw.add_argument("--views", default=None, help="default: build/views/BLOCK")
     shape = commands.add_parser("structure", help="check a layout's deep n-well, p+ ring, common centroid and dummies")
     shape.add_argument("block")
     shape.add_argument("--gds", default="build/gds/preamp.gds")

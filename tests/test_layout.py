@@ -54,11 +54,11 @@ def real_devices():
     return netlist.flatten(netlist.parse(NETLIST), "preamp_core")
 
 
-@pytest.mark.parametrize("block", ["nokit_block", "trimdac"])
-def test_unknown_block_is_refused(tmp_path, monkeypatch, capsys, block):
+def test_unknown_block_is_refused(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    assert run_layout(tmp_path, block=block) == 2
-    assert f"no layout generator for block '{block}'" in capsys.readouterr().err
+    assert run_layout(tmp_path, block="nokit_block") == 2
+    assert "no layout generator for block 'nokit_block'" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_missing_netlist_is_named(tmp_path, capsys):
