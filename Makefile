@@ -28,6 +28,7 @@ layout:
 
 structure:
 	$(TANSEL) structure preamp
+	$(TANSEL) structure trimdac
 
 # the floorplan picture in doc/preamp.rst, rendered from the layout in batch
 floorplan: layout

@@ -92,9 +92,12 @@ def layout(arguments):
 
 
 def structure(arguments):
-    if arguments.block != "preamp":
-        raise TanselError(f"no layout structure check for block '{arguments.block}'; the block with one is preamp")
-    findings = layout_module("structure").check(arguments.gds)
+    if arguments.block not in LAYOUT_CELLS:
+        raise TanselError(f"no layout structure check for block '{arguments.block}'; the blocks with one are "
+                          f"{' and '.join(LAYOUT_CELLS)}")
+    check = layout_module("structure")
+    gds = arguments.gds or f"build/gds/{arguments.block}.gds"
+    findings = check.check(gds) if arguments.block == "preamp" else check.check_trimdac(gds)
     for finding in findings:
         print(f"{'pass' if finding.passed else 'FAIL'} {finding.name}: {finding.detail}")
     return 0 if all(finding.passed for finding in findings) else 1
@@ -239,9 +242,9 @@ def main(argv=None):
     draw.add_argument("--out", default="build/gds")
     draw.add_argument("--work", default=None, help="default: build/layout/BLOCK")
     draw.add_argument("--views", default=None, help="default: build/views/BLOCK")
-    shape = commands.add_parser("structure", help="check a layout's deep n-well, p+ ring, common centroid and dummies")
+    shape = commands.add_parser("structure", help="check a layout's wells, rings, centroids, dummies and string order")
     shape.add_argument("block")
-    shape.add_argument("--gds", default="build/gds/preamp.gds")
+    shape.add_argument("--gds", default=None, help="default: build/gds/BLOCK.gds")
     sizing = commands.add_parser("size", help="size a block from its spec file and the lookup tables")
     sizing.add_argument("block")
     sizing.add_argument("--spec", default=None, help="default: specs/BLOCK.toml")

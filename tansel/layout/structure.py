@@ -137,3 +137,86 @@ def pair_findings(layout, first="inp", second="inn"):
 def check(path):
     layout = read(path)
     return deep_well_findings(layout) + pair_findings(layout)
+
+
+def resistor_heads(layout):
+    # flat, so that every head's net is a net of the top cell
+    top = layout.top_cell()
+    layout.flatten(top.cell_index(), -1, True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name in CONDUCTORS + ("polyres",):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            index = layout.layer(*LAYERS[name])
+        layers[name] = extractor.make_polygon_layer(index, name)
+    heads = layers["poly"] - layers["polyres"]
+    extractor.register(heads, "heads")
+    chain = [heads] + [layers[name] for name in CONDUCTORS[1:]]
+    for layer in chain:
+        extractor.connect(layer)
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+    return extractor, heads
+
+
+def string_row(layout):
+    bodies = [polygon.bbox() for polygon in region(layout, "polyres").each()]
+    sizes = {}
+    for box in bodies:
+        sizes.setdefault((box.width(), box.height()), []).append(box)
+    rows = {}
+    for (width, height), group in sizes.items():
+        for box in group:
+            rows.setdefault((width, height, box.bottom), []).append(box)
+    if not rows:
+        return []
+    return sorted(max(rows.values(), key=len), key=lambda box: box.left)
+
+
+def string_findings(layout):
+    row = string_row(layout)
+    if len(row) < 3:
+        return [Finding("string", False, f"no row of at least three equal resistors ({len(row)} found)")]
+    extractor, heads = resistor_heads(layout)
+
+    def net_at(x, y):
+        net = extractor.probe_net(heads, db.Point(x, y))
+        return net.cluster_id if net is not None else None
+
+    ends = []
+    for box in row:
+        x = box.center().x
+        ends.append((net_at(x, box.top + 300), net_at(x, box.bottom - 300)))
+    pitches = {right.left - left.left for left, right in zip(row, row[1:])}
+    findings = [Finding("string", len(pitches) == 1 and all(None not in pair for pair in ends),
+                        f"{len(row)} resistors of {row[0].width() / 1000:g} by {row[0].height() / 1000:g} um "
+                        f"in one row at pitches of {', '.join(f'{pitch / 1000:g}' for pitch in sorted(pitches))} um")]
+
+    # a dummy carries no current, so its two ends lie on one net
+    tied = [first == second and first is not None for first, second in ends]
+    missing = [side for side, index in (("left", 0), ("right", -1)) if not tied[index]]
+    findings.append(Finding("dummies", not missing and len(pitches) == 1,
+                            f"no tied dummy at the {' and '.join(missing)} end" if missing
+                            else "a tied dummy at each end of the string"))
+
+    # the units between the dummies form one chain, each joined to the next one in the row
+    units = ends[1:-1] if not missing else [pair for pair, dummy in zip(ends, tied) if not dummy]
+    broken = []
+    for index, (left, right) in enumerate(zip(units, units[1:])):
+        shared = set(left) & set(right)
+        if len(shared) != 1 or left[0] == left[1]:
+            broken.append(index)
+    nets = [net for pair in units for net in pair]
+    repeated = len(set(nets)) != len(units) + 1
+    findings.append(Finding("string order", not broken and not repeated and bool(units),
+                            f"{len(units)} units in string order" if not broken and not repeated
+                            else f"{len(units)} units, the chain broken after unit "
+                                 f"{', '.join(str(index) for index in broken) or 'none'}"
+                                 f"{' with a tap shared by units apart' if repeated else ''}"))
+    return findings
+
+
+def check_trimdac(path):
+    return string_findings(read(path))
