@@ -20,8 +20,9 @@ SWITCH = re.compile(r"x([pn])(\d+)_(\d+)([np])$")
 INVERTER = re.compile(r"xi([pn])(\d+)([np])$")
 TREES = ("p", "n")
 
-COLUMN = 5.6
-LONGEST_END_STRIPE = 100.0
+COLUMN = 5.2
+LONGEST_END_STRIPE = 120.0
+ROW_GAP = 0.6
 SLOT_OFFSETS = (-0.375, 0.375)
 ROWS = ("level 0 nfets", "level 0 pfets", "upper nfets", "upper pfets")
 
@@ -118,9 +119,15 @@ def tree_places(tree, bits, switches, inverters):
             column = tree_column(level, index)
             places.append((switches[(tree, level, index, "n")], 2, column))
             places.append((switches[(tree, level, index, "p")], 3, column))
-    for bit in range(bits):
-        places.append((inverters[(tree, bit, "n")], 2, count - 1 + bit))
-        places.append((inverters[(tree, bit, "p")], 3, count - 1 + bit))
+
+    # inverters take the columns that the switches leave free within the string's width
+    upper = {column for _, row, column in places if row >= 2}
+    free = [(0, column) for column in range(count, count + 2)]
+    free += [(2, column) for column in range(count + 2) if column not in upper]
+    free += [(2, count + 2 + index) for index in range(bits)]
+    for bit, (row, column) in zip(range(bits), free):
+        places.append((inverters[(tree, bit, "n")], row, column))
+        places.append((inverters[(tree, bit, "p")], row + 1, column))
     return places
 
 
@@ -199,8 +206,8 @@ def build_tree(layout, name, places, taps, ports, geometries, cells, spines):
         channel_top = draw.pack_row(canvas, row, row.top + CELL_GAP / 2, here, reach)
         draw.draw_tracks(canvas, row, local)
         tracks.append(row.tracks)
-        y = channel_top + CELL_GAP
-    top = y - CELL_GAP + 0.6
+        y = channel_top + ROW_GAP
+    top = y
 
     for riser in risers.values():
         levels = [tracks[row][riser.net] for row in riser.channels]
@@ -268,7 +275,7 @@ def wire_end(canvas, geometry, origin_x, origin_y, device, supply_spine, body_sp
     signal = second if nets["a"] in SUPPLIES else first
     x = draw.snap((signal.x0 + signal.x1) / 2)
     canvas.via2(x, signal.y)
-    canvas.box("met3", x - DROP / 2, level - 0.2, x + DROP / 2, signal.y + 0.2)
+    canvas.box("met3", x - DROP / 2, min(level, signal.y) - 0.2, x + DROP / 2, max(level, signal.y) + 0.2)
     canvas.via3(x, level)
     canvas.via3(riser_x, level)
     canvas.box("met4", min(x, riser_x) - 0.2, level - DROP / 2, max(x, riser_x) + 0.2, level + DROP / 2)
