@@ -30,9 +30,10 @@ structure:
 	$(TANSEL) structure preamp
 	$(TANSEL) structure trimdac
 
-# the floorplan picture in doc/preamp.rst, rendered from the layout in batch
+# the floorplan pictures in doc/preamp.rst and doc/trimdac.rst, rendered from the layouts in batch
 floorplan: layout
 	python3 doc/figures/floorplan.py build/gds/preamp.gds doc/figures/preamp_floorplan.png
+	python3 doc/figures/floorplan.py build/gds/trimdac.gds doc/figures/trimdac_floorplan.png
 
 # the reduced tables that the unit tests read
 lut-cases:

@@ -17,7 +17,8 @@ the span is a fixed fraction of vdd.
 The netlist is design/trimdac/trimdac.spice, written by ``tansel size trimdac
 --bits 6 --range 0.3`` from the design targets in specs/trimdac.toml, the
 limits in signoff/trimdac.limits.toml and the lookup tables. The same command
-writes the xschem schematic and symbol beside it. The block has no layout yet.
+writes the xschem schematic and symbol beside it. ``tansel layout trimdac``
+draws the layout (see Layout).
 
 Ports
 -----
@@ -303,6 +304,145 @@ the sizing's prediction of 10.30 us and its check run's 10.26 us. The outputs
 settle through the end resistors, which also charge every tree node on the
 string, so the time grows with the switches' width. A trim set by hand sees no
 part of it.
+
+Layout
+------
+
+``tansel layout trimdac`` (also ``make layout``, which draws both blocks) reads
+design/trimdac/trimdac.spice and writes build/gds/trimdac.gds and its LEF
+abstract build/views/trimdac/trimdac.lef in about 1 s. It uses the flow and the
+drawing and routing functions of the preamp's layout (see Layout in
+"Preamp"). Magic's generators draw the six distinct devices in one batch run,
+each with its own guard ring, and a klayout.db script places, straps and routes
+them. A netlist that is missing or unreadable, or that holds a device the
+floorplan does not name, stops the command with a message before anything is
+written, and any earlier trimdac.gds and trimdac.lef are removed.
+
+.. figure:: figures/trimdac_floorplan.png
+
+   Floorplan of trimdac, rendered by ``make floorplan`` (doc/figures/floorplan.py)
+   from build/gds/trimdac.gds.
+
+The string runs across the middle of the block as one row of 66 resistor cells
+of 1.41 by 3.3 um, one every 5.2 um: a dummy, the units xru0 to xru63 from left
+to right, and a second dummy. Tap k joins units k - 1 and k on metal 1 between
+their cells, at the bottom of the row for even k and at the top for odd k. Each
+dummy has both ends on the tap beside it, tap0 at the left and top at the
+right, so it carries no current, and every unit has a resistor cell at the same
+distance on either side. The end resistors stand beyond the dummies, xrbot at
+the left and xrtop at the right, each drawn as nine stripes of 118.1 um in
+series and centred on the string.
+
+Tree p lies above the string and tree n below it. Both are drawn from their own
+devices by the same code, and tree n is placed mirrored about the string's
+axis. The columns of the trees are those of the string, numbered from the left
+dummy, so the two switches of tap k stand in column k beside the joint of tap
+k. The switches of levels 1 to 5 stand in the order of the tree, each in the
+column between the taps it selects from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, from the string outwards
+     - Devices in tree p (tree n the same, mirrored)
+     - Columns
+   * - string
+     - left dummy, xru0 to xru63, right dummy
+     - 0, 1 to 64, 65
+   * - level 0 nfets
+     - xp0_0n to xp0_63n, then the nfets of the inverters of codep[0] and codep[1]
+     - 0 to 63, then 64 and 65
+   * - level 0 pfets
+     - xp0_0p to xp0_63p, then the pfets of the same two inverters
+     - 0 to 63, then 64 and 65
+   * - upper nfets
+     - the nfets of levels 1 to 5, then the inverter nfets of codep[2] to codep[5]
+     - the 62 columns from 0 to 62 except 31, then 31 and 63 to 65
+   * - upper pfets
+     - the pfets of levels 1 to 5 and the inverter pfets, above their nfets
+     - as the upper nfets
+   * - ends
+     - xrbot left of the left dummy, xrtop right of the right dummy
+     - outside the columns
+
+Each tap leaves its joint on a vertical metal 3 riser that crosses the whole
+string row and runs on into both trees by the same length, so the two outputs
+see the same tap wiring. Nets that join two rows of a tree run on metal 3
+risers in the gaps between the columns, two to a gap. In each row's channel
+every net has a metal 4 track, and tracks that do not overlap share a level.
+vss runs on spines at both ends of the string and vdd on one at the right.
+codep[5:0] and vtunep are labelled on metal 3 at the top edge of the block,
+coden[5:0] and vtunen at the bottom edge, and vdd and vss on their spines.
+
+The checks were run with ``signoff run`` on a copy of signoff/trimdac.toml
+whose [library] sets layout = "build/gds/{cell}.gds" and lef =
+["build/views/trimdac/{cell}.lef"], with ``--only drc,lvs,pex,lef``.
+signoff/trimdac.toml itself still holds the block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - clean in the kit's KLayout deck and in Magic's full rules
+   * - lvs
+     - 594 devices and 16 ports match, the two dummies dropped as shorted
+   * - pex
+     - 6,413 fF of wiring capacitance
+   * - lef
+     - 16 pins, every piece of metal under a pin or an obstruction
+   * - area
+     - 391.74 by 134.99 um, 52,881 um2
+
+The area row, a stretch goal of 20,000 um2, is missed by 32,881 um2, a factor
+of 2.6. The trees' 528 transistors each keep a guard ring in a column of
+5.2 um, and the ten gate lines of levels 1 to 5 cross the full width of both
+upper channels in each tree.
+
+In the extracted netlist every node of tree p carries the capacitance of its
+twin in tree n to within 0.003%, and vtunep and vtunen carry 95.0 fF each. The
+taps carry 16 to 30 fF, and codep[0], codep[1], their complements and the same
+nets of tree n about 300 fF each.
+
+``signoff sim`` on the same copy, ``linearity --corner tt --samples 2``, ran the
+bench once on the extracted netlist. Without mismatch it read dnl_lsb =
+0.00245, inl_lsb = 0.00245 and span_mv = 296.14, as on the schematic. Seeds 1
+and 2 read DNL from 0.052 to 0.058 LSB and INL from 0.075 to 0.114 LSB. On the
+schematic the same seeds read 0.056 to 0.060 and 0.078 to 0.122, and on the
+extraction of an earlier floorplan 0.045 to 0.081 and 0.075 to 0.124, so a seed
+does not name the same draw in two netlists. The 40 samples at three corners
+after extraction are not run yet.
+
+The settling study, run once on the extracted netlist at tt in a scratch copy
+of the deck, read settle_us = 18.9 against 10.4 on the schematic, because the
+wiring of the taps and the tree nodes adds to what the end resistors charge.
+It stays within the sizing's target of 20 us at tt. The other corners were not
+run after extraction.
+
+``tansel structure trimdac`` (also ``make structure``) reads
+build/gds/trimdac.gds, extracts the connectivity from poly to metal 4 with
+KLayout, taking the resistor bodies (layer 66/13) out of the poly, and prints
+one line for each item. The string is the longest row of equal resistor bodies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Passes when
+   * - string
+     - at least three resistors of one size stand in one row at one pitch, each contacted at both ends
+   * - dummies
+     - the first and the last resistor of the row each have both ends on one net, and the row keeps one pitch
+   * - string order
+     - the resistors between the dummies form one chain, each sharing exactly one net with the next in the row, and no net joins two resistors that are not neighbours
+
+tests/test_trimdac_structure.py draws rows of six resistors. The row with a
+tied dummy at each end passes. Without either dummy, with a dummy left open,
+with the last resistor 5 nm off the pitch either way, with two units exchanged
+or with a unit shorted, the item named fails. The drawn layout passes, and
+fails the dummies item with either dummy cell deleted. A missing or garbled
+GDS stops the check with a message.
 
 Hand checks
 -----------
