@@ -20,11 +20,12 @@ SWITCH = re.compile(r"x([pn])(\d+)_(\d+)([np])$")
 INVERTER = re.compile(r"xi([pn])(\d+)([np])$")
 TREES = ("p", "n")
 
-COLUMN = 5.2
-LONGEST_END_STRIPE = 120.0
+COLUMN = 4.8
+LONGEST_END_STRIPE = 107.0
 ROW_GAP = 0.6
 SLOT_OFFSETS = (-0.375, 0.375)
-ROWS = ("level 0 nfets", "level 0 pfets", "upper nfets", "upper pfets")
+ROWS = ("level 0, complement gates", "level 0, code gates", "upper levels, complement gates",
+        "upper levels, code gates")
 
 
 @dataclass
@@ -108,17 +109,24 @@ def tree_column(level, index):
     return (2 * index + 1) * (1 << (level - 1)) - 1
 
 
-def tree_places(tree, bits, switches, inverters):
+def gate_rows(first, second, ports, row):
+    # the switch driven by a code port goes in the upper row, so that each channel carries half the gate lines
+    if first.nets["g"] in ports and second.nets["g"] not in ports:
+        first, second = second, first
+    return [(first, row), (second, row + 1)]
+
+
+def tree_places(tree, bits, switches, inverters, ports):
     count = 1 << bits
     places = []
     for index in range(count):
-        places.append((switches[(tree, 0, index, "n")], 0, index))
-        places.append((switches[(tree, 0, index, "p")], 1, index))
+        pair = gate_rows(switches[(tree, 0, index, "n")], switches[(tree, 0, index, "p")], ports, 0)
+        places += [(device, row, index) for device, row in pair]
     for level in range(1, bits):
         for index in range(count >> level):
             column = tree_column(level, index)
-            places.append((switches[(tree, level, index, "n")], 2, column))
-            places.append((switches[(tree, level, index, "p")], 3, column))
+            pair = gate_rows(switches[(tree, level, index, "n")], switches[(tree, level, index, "p")], ports, 2)
+            places += [(device, row, column) for device, row in pair]
 
     # inverters take the columns that the switches leave free within the string's width
     upper = {column for _, row, column in places if row >= 2}
@@ -141,7 +149,7 @@ def plan_risers(places, taps, ports, columns):
     for device, row, column in places:
         for net in device.nets.values():
             channels.setdefault(net, set()).add(row)
-            xs.setdefault(net, []).append(column * COLUMN)
+            xs.setdefault(net, {}).setdefault(row, []).append(column * COLUMN)
     top = len(ROWS)
     risers = {}
     for net, rows in channels.items():
@@ -167,8 +175,15 @@ def plan_risers(places, taps, ports, columns):
     others = sorted((riser for riser in risers.values() if riser.net not in taps),
                     key=lambda riser: (riser.low - riser.high, riser.net))
     for riser in others:
-        wanted = sum(xs[riser.net]) / len(xs[riser.net])
-        for gutter, slot in sorted(slots, key=lambda place: (abs(slot_x(*place) - wanted), place)):
+        spans = [(min(places), max(places)) for places in xs[riser.net].values()]
+        middle = sum(low + high for low, high in spans) / len(spans) / 2
+
+        # a riser outside a channel's devices lengthens that channel's track
+        def cost(place):
+            x = slot_x(*place)
+            return (sum(max(0.0, low - x, x - high) for low, high in spans), abs(x - middle), place)
+
+        for gutter, slot in sorted(slots, key=cost):
             taken = occupied.get((gutter, slot), [])
             if all(riser.high < low or riser.low > high for low, high in taken):
                 riser.x = slot_x(gutter, slot)
@@ -190,6 +205,7 @@ def build_tree(layout, name, places, taps, ports, geometries, cells, spines):
     for row_index, row_name in enumerate(ROWS):
         row = Row(row_name)
         row.top = y
+        wells = {}
         for device, row_of, column in places:
             if row_of != row_index:
                 continue
@@ -201,9 +217,18 @@ def build_tree(layout, name, places, taps, ports, geometries, cells, spines):
             anchors = draw.wire_mos(canvas, geometry, origin_x, origin_y, device.nets)
             row.drops += draw.allocate_drops(anchors, device.name)
             row.top = max(row.top, origin_y + geometry.bbox[3])
+            if device.kind == "pfet":
+                wells[column] = draw.shift(geometry.bbox, origin_x, origin_y)
+
+        # neighbouring pfets share one n-well, because two wells must stand 2 um apart
+        for column, left in wells.items():
+            right = wells.get(column + 1)
+            if right is not None:
+                for layer in ("nwell", "hvi"):
+                    canvas.box(layer, left[2], min(left[1], right[1]), right[0], max(left[3], right[3]))
         here = {net: [riser.x] for net, riser in risers.items() if row_index in riser.channels}
         reach = {net: spine.x for net, spine in local.items()}
-        channel_top = draw.pack_row(canvas, row, row.top + CELL_GAP / 2, here, reach)
+        channel_top = draw.pack_row(canvas, row, row.top, here, reach)
         draw.draw_tracks(canvas, row, local)
         tracks.append(row.tracks)
         y = channel_top + ROW_GAP
@@ -317,7 +342,7 @@ def build(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
         geometries[cell.name] = draw.read_geometry(layout, found)
 
     count = len(units)
-    places = {tree: tree_places(tree, bits, switches, inverters) for tree in TREES}
+    places = {tree: tree_places(tree, bits, switches, inverters, ports) for tree in TREES}
     columns = max(column for _, _, column in places["p"]) + 1
     vss_left = -COLUMN
     vdd_right = max(columns, count + 2) * COLUMN
