@@ -324,13 +324,13 @@ written, and any earlier trimdac.gds and trimdac.lef are removed.
    from build/gds/trimdac.gds.
 
 The string runs across the middle of the block as one row of 66 resistor cells
-of 1.41 by 3.3 um, one every 5.2 um: a dummy, the units xru0 to xru63 from left
+of 1.41 by 3.3 um, one every 4.8 um: a dummy, the units xru0 to xru63 from left
 to right, and a second dummy. Tap k joins units k - 1 and k on metal 1 between
 their cells, at the bottom of the row for even k and at the top for odd k. Each
 dummy has both ends on the tap beside it, tap0 at the left and top at the
 right, so it carries no current, and every unit has a resistor cell at the same
 distance on either side. The end resistors stand beyond the dummies, xrbot at
-the left and xrtop at the right, each drawn as nine stripes of 118.1 um in
+the left and xrtop at the right, each drawn as ten stripes of 106.29 um in
 series and centred on the string.
 
 Tree p lies above the string and tree n below it. Both are drawn from their own
@@ -338,7 +338,11 @@ devices by the same code, and tree n is placed mirrored about the string's
 axis. The columns of the trees are those of the string, numbered from the left
 dummy, so the two switches of tap k stand in column k beside the joint of tap
 k. The switches of levels 1 to 5 stand in the order of the tree, each in the
-column between the taps it selects from.
+column between the taps it selects from. Of the two switches of a transmission
+gate, the one driven by the complement stands in the row nearer the string and
+the one driven by the code in the row beyond it, so each channel carries one of
+the two gate lines of a bit. Neighbouring pfets in a row share one n-well,
+because two n-wells of 5 V devices must stand 2 um apart.
 
 .. list-table::
    :header-rows: 1
@@ -349,18 +353,18 @@ column between the taps it selects from.
    * - string
      - left dummy, xru0 to xru63, right dummy
      - 0, 1 to 64, 65
-   * - level 0 nfets
-     - xp0_0n to xp0_63n, then the nfets of the inverters of codep[0] and codep[1]
-     - 0 to 63, then 64 and 65
-   * - level 0 pfets
-     - xp0_0p to xp0_63p, then the pfets of the same two inverters
-     - 0 to 63, then 64 and 65
-   * - upper nfets
-     - the nfets of levels 1 to 5, then the inverter nfets of codep[2] to codep[5]
+   * - level 0, complement
+     - xp0_kn for even k and xp0_kp for odd k, then the inverter nfets of codep[0] and codep[1]
+     - k from 0 to 63, then 64 and 65
+   * - level 0, code
+     - xp0_kp for even k and xp0_kn for odd k, then the inverter pfets of codep[0] and codep[1]
+     - as the row below
+   * - levels 1 to 5, complement
+     - the switches of levels 1 to 5 driven by pbar1 to pbar5, then the inverter nfets of codep[2] to codep[5]
      - the 62 columns from 0 to 62 except 31, then 31 and 63 to 65
-   * - upper pfets
-     - the pfets of levels 1 to 5 and the inverter pfets, above their nfets
-     - as the upper nfets
+   * - levels 1 to 5, code
+     - the switches of levels 1 to 5 driven by codep[1] to codep[5], then the inverter pfets of codep[2] to codep[5]
+     - as the row below
    * - ends
      - xrbot left of the left dummy, xrtop right of the right dummy
      - outside the columns
@@ -389,33 +393,33 @@ signoff/trimdac.toml itself still holds the block on its schematic.
    * - lvs
      - 594 devices and 16 ports match, the two dummies dropped as shorted
    * - pex
-     - 6,413 fF of wiring capacitance
+     - 5,279 fF of wiring capacitance
    * - lef
      - 16 pins, every piece of metal under a pin or an obstruction
    * - area
-     - 391.74 by 134.99 um, 52,881 um2
+     - 368.72 by 112.45 um, 41,463 um2
 
-The area row, a stretch goal of 20,000 um2, is missed by 32,881 um2, a factor
-of 2.6. The trees' 528 transistors each keep a guard ring in a column of
-5.2 um, and the ten gate lines of levels 1 to 5 cross the full width of both
-upper channels in each tree.
+The area row, a stretch goal of 20,000 um2, is missed by 21,463 um2, a factor
+of 2.07. The trees' 528 transistors each keep their own guard ring in a column
+of 4.8 um, and five gate lines cross the full width of each channel of levels
+1 to 5.
 
 In the extracted netlist every node of tree p carries the capacitance of its
-twin in tree n to within 0.003%, and vtunep and vtunen carry 95.0 fF each. The
-taps carry 16 to 30 fF, and codep[0], codep[1], their complements and the same
-nets of tree n about 300 fF each.
+twin in tree n to within 0.003%, and vtunep and vtunen carry 85.7 fF each. The
+taps carry 15 to 26 fF. The longest lines are those of bit 0, about 200 fF for
+codep[0], coden[0] and their complements.
 
 ``signoff sim`` on the same copy, ``linearity --corner tt --samples 2``, ran the
 bench once on the extracted netlist. Without mismatch it read dnl_lsb =
-0.00245, inl_lsb = 0.00245 and span_mv = 296.14, as on the schematic. Seeds 1
-and 2 read DNL from 0.052 to 0.058 LSB and INL from 0.075 to 0.114 LSB. On the
+0.00245, inl_lsb = 0.00245 and span_mv = 296.13, as on the schematic. Seeds 1
+and 2 read DNL from 0.043 to 0.064 LSB and INL from 0.072 to 0.097 LSB. On the
 schematic the same seeds read 0.056 to 0.060 and 0.078 to 0.122, and on the
-extraction of an earlier floorplan 0.045 to 0.081 and 0.075 to 0.124, so a seed
-does not name the same draw in two netlists. The 40 samples at three corners
+extractions of two earlier floorplans DNL from 0.045 to 0.081 and from 0.052
+to 0.058, so a seed does not name the same draw in two netlists. The 40 samples at three corners
 after extraction are not run yet.
 
 The settling study, run once on the extracted netlist at tt in a scratch copy
-of the deck, read settle_us = 18.9 against 10.4 on the schematic, because the
+of the deck, read settle_us = 14.7 against 10.4 on the schematic, because the
 wiring of the taps and the tree nodes adds to what the end resistors charge.
 It stays within the sizing's target of 20 us at tt. The other corners were not
 run after extraction.
