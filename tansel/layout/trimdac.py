@@ -12,8 +12,8 @@ from tansel.layout.draw import CELL_GAP, DROP, Canvas, LayoutError, Row, Spine
 CELLS = ("trimdac",)
 SUPPLIES = ("vdd", "vss")
 
-# floorplan: the string in the middle, tree p above it and tree n mirrored below it, an end resistor
-# at each end of the string; devices whose names fit none of these are refused
+# The string runs across the middle with tree p above it, tree n mirrored below it and an end
+# resistor at each end. A device whose name fits none of these is refused.
 UNIT = re.compile(r"xru(\d+)$")
 ENDS = ("xrbot", "xrtop")
 SWITCH = re.compile(r"x([pn])(\d+)_(\d+)([np])$")
@@ -95,7 +95,7 @@ def check_plan(units, ends, switches, inverters):
 
 
 def string_taps(units):
-    # tap k is the lower end of unit k; the upper end of the last unit is the string's top
+    # tap k is the lower end of unit k, and the string's top the upper end of the last unit
     taps = [units[index].nets["b"] for index in range(len(units))]
     for index in range(len(units) - 1):
         if units[index].nets["a"] != taps[index + 1]:
@@ -267,8 +267,8 @@ def draw_string(layout, canvas, geometry, count, vss_spines):
     for x in vss_spines:
         canvas.via2(x, ring_y)
 
-    # unit k stands in column k + 1 between the dummies; tap k joins units k - 1 and k at gutter k,
-    # at the bottom for even k and the top for odd k
+    # Unit k stands in column k + 1, between the dummies. Tap k joins units k - 1 and k at gutter k,
+    # at the bottom for even k and at the top for odd k.
     joints = {}
     for gutter in range(count + 1):
         side = "bottom" if gutter % 2 == 0 else "top"
@@ -396,7 +396,7 @@ def build(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
     for x in (vss_left, vss_right, vdd_right):
         canvas.box("met3", x - DROP / 2, -half, x + DROP / 2, half)
 
-    # ports: tree p's at its top edge, tree n's at the bottom edge, supplies on their spines
+    # tree p's ports at the top edge, tree n's at the bottom edge, the supplies on their spines
     labels = {}
     pins = {}
     for tree, sign in (("p", 1), ("n", -1)):
