@@ -277,11 +277,102 @@ signoff/trimdac.toml`` draws the same samples.
      - 0.249
      - 0.5
 
-Both rows are met on the schematic at every corner. They stay on
-signoff/pending until the layout exists, because the limits hold them on the
-extracted netlist. A sample draws nearly the same relative mismatch at every
-corner, so the three corners agree to within 1%. The worst DNL reads 12% under
-its prediction and the worst INL 1% under.
+Both rows are met on the schematic at every corner. A sample draws nearly the
+same relative mismatch at every corner, so the three corners agree to within
+1%. The worst DNL reads 12% under its prediction and the worst INL 1% under.
+
+After extraction ``signoff run signoff/trimdac.toml`` ran the same bench at 40
+samples at each corner, summarised by ``python3 studies/mismatch_summary.py
+build/signoff/trimdac/spec/linearity --corner CORNER``. A seed draws other
+values in the extracted netlist, whose devices are numbered differently, so the
+samples are not those of the schematic's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Worst (sample)
+     - Mean
+     - Sigma
+     - Without mismatch
+     - Limit
+   * - dnl_lsb
+     - tt
+     - 0.0771 (18)
+     - 0.0530
+     - 0.0082
+     - 0.0025
+     - 0.25
+   * - dnl_lsb
+     - ss_hot
+     - 0.0789 (18)
+     - 0.0534
+     - 0.0083
+     - 0.0047
+     - 0.25
+   * - dnl_lsb
+     - ff_cold
+     - 0.0771 (18)
+     - 0.0531
+     - 0.0081
+     - 0.0021
+     - 0.25
+   * - inl_lsb
+     - tt
+     - 0.261 (30)
+     - 0.130
+     - 0.041
+     - 0.0025
+     - 0.5
+   * - inl_lsb
+     - ss_hot
+     - 0.238 (30)
+     - 0.135
+     - 0.040
+     - 0.0236
+     - 0.5
+   * - inl_lsb
+     - ff_cold
+     - 0.261 (30)
+     - 0.130
+     - 0.042
+     - 0.0024
+     - 0.5
+
+Both rows are met after extraction at every corner, by a factor of 3.2 on DNL
+and 1.9 on INL. The INL without mismatch grows to 0.024 LSB at ss_hot, where the
+extracted switches' junctions leak at 125 C and the taps of a megohm string
+move with the code. The schematic's switches carry no junction area, so it
+does not show this.
+
+Planted faults
+--------------
+
+Two faults come with the layout, each a patch under tests/faults/ that
+``signoff run`` applies to a copy before it rebuilds the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Must fail
+     - Expected
+   * - tap_pair_swapped
+     - the wires of taps 30 and 31 exchanged at the input of the vtunep tree, in the netlist, which the layout draws
+     - spec:dnl
+     - codes 30 and 31 of vtunep swap, so the steps into, between and out of them read +1, -2 and +1 LSB of DNL and codes 30 and 31 read ±1 LSB of INL in every sample, worst DNL about 2 LSB against 0.25
+   * - dummy_removed
+     - the dummy at the top end of the string left out of the layout
+     - the structure check, ``FAIL dummies``
+     - ``tansel structure trimdac`` finds no tied dummy at the right end
+
+The expected figures follow from the hand-made case of two swapped taps in
+tests/test_linearity.py. In the sign-off run at commit db97408 the tap_pair_swapped
+fault read dnl_lsb from 1.946 to 2.050 LSB in all 120 samples, worst at ss_hot
+sample 7, and the dummy_removed fault printed ``FAIL dummies: no tied dummy at
+the right end``. Both were caught.
 
 Span
 ----
@@ -290,7 +381,8 @@ The span row asks for 285 to 315 mV from code 0 to code 63 and is a stretch
 row. The span follows vdd, so it reads 296.1 mV at tt, 267.9 mV at ss_hot and
 323.0 mV at ff_cold without mismatch, and misses at ss_hot and ff_cold, as
 "TANSEL architecture" expects. Over the 40 samples it reads 294.4 to 298.1,
-266.3 to 269.7 and 321.2 to 325.2 mV at the three corners. An absolute span
+266.3 to 269.7 and 321.2 to 325.2 mV at the three corners. After extraction
+it reads 296.1, 268.0 and 323.1 mV without mismatch. An absolute span
 needs the bandgap of the next release.
 
 Settling
@@ -378,10 +470,10 @@ vss runs on spines at both ends of the string and vdd on one at the right.
 codep[5:0] and vtunep are labelled on metal 3 at the top edge of the block,
 coden[5:0] and vtunen at the bottom edge, and vdd and vss on their spines.
 
-The checks were run with ``signoff run`` on a copy of signoff/trimdac.toml
-whose [library] sets layout = "build/gds/{cell}.gds" and lef =
-["build/views/trimdac/{cell}.lef"], with ``--only drc,lvs,pex,lef``.
-signoff/trimdac.toml itself still holds the block on its schematic.
+signoff/trimdac.toml names the layout and the LEF abstract, so ``signoff run
+signoff/trimdac.toml`` checks them and runs the linearity bench on the
+extracted netlist. The table gives the checks of ``signoff run
+signoff/trimdac.toml`` at commit db97408 on 2026-12-23, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -409,14 +501,12 @@ twin in tree n to within 0.003%, and vtunep and vtunen carry 85.7 fF each. The
 taps carry 15 to 26 fF. The longest lines are those of bit 0, about 200 fF for
 codep[0], coden[0] and their complements.
 
-``signoff sim`` on the same copy, ``linearity --corner tt --samples 2``, ran the
-bench once on the extracted netlist. Without mismatch it read dnl_lsb =
-0.00245, inl_lsb = 0.00245 and span_mv = 296.13, as on the schematic. Seeds 1
-and 2 read DNL from 0.043 to 0.064 LSB and INL from 0.072 to 0.097 LSB. On the
-schematic the same seeds read 0.056 to 0.060 and 0.078 to 0.122, and on the
-extractions of two earlier floorplans DNL from 0.045 to 0.081 and from 0.052
-to 0.058, so a seed does not name the same draw in two netlists. The 40 samples at three corners
-after extraction are not run yet.
+Before the configuration named the layout, ``signoff sim`` on a copy of it ran
+the bench once on the extracted netlist at tt with two samples. On the
+schematic the same seeds read different figures, and so did the extractions of
+two earlier floorplans, so a seed does not name the same draw in two
+netlists. The figures over 40 samples after extraction are in Linearity over
+mismatch.
 
 The settling study, run once on the extracted netlist at tt in a scratch copy
 of the deck, read settle_us = 14.7 against 10.4 on the schematic, because the

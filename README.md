@@ -28,8 +28,8 @@ Pass the tests alone:
 
 ## Trim DAC
 
-`tansel size trimdac --bits 6 --range 0.3` (also part of `make size`) sizes the resistor-string DAC from its code width, the span of its string at tt, the design targets in specs/trimdac.toml and the limits in signoff/trimdac.limits.toml. It chooses the unit resistor from the kit's res_xhigh_po mismatch terms, the end resistors from the span and the tree's switches from the settling of a full-scale code step, and writes the netlist, an xschem schematic and symbol, a sizing report and its predictions to build/design/trimdac/. It then runs ngspice at tt and prints the unit resistance, LSB, span, spread of DNL over six mismatch samples and settling time beside their predictions. `make update` copies the netlist, schematic and symbol to design/trimdac/. `tansel predict trimdac` is its prediction test, which fails when a figure strays more than 15% from its prediction. benches/trimdac/linearity.sp sweeps all 64 codes of both outputs in one dc analysis, and `signoff run signoff/trimdac.toml` runs it at 40 mismatch samples at tt, ss_hot and ff_cold on the schematic until that configuration names the layout. `tansel layout trimdac` (also part of `make layout`) draws design/trimdac/trimdac.spice with the preamp's flow and writes build/gds/trimdac.gds and build/views/trimdac/trimdac.lef, and `tansel structure trimdac` checks the dummy at each end of the string and the units' order. studies/trimdac_settling.sp, run by `make studies`, times a full-scale code step into 1 pF. doc/trimdac.rst gives the design, its figures and the runs that made them.
+`tansel size trimdac --bits 6 --range 0.3` (also part of `make size`) sizes the resistor-string DAC from its code width, the span of its string at tt, the design targets in specs/trimdac.toml and the limits in signoff/trimdac.limits.toml. It chooses the unit resistor from the kit's res_xhigh_po mismatch terms, the end resistors from the span and the tree's switches from the settling of a full-scale code step, and writes the netlist, an xschem schematic and symbol, a sizing report and its predictions to build/design/trimdac/. It then runs ngspice at tt and prints the unit resistance, LSB, span, spread of DNL over six mismatch samples and settling time beside their predictions. `make update` copies the netlist, schematic and symbol to design/trimdac/. `tansel predict trimdac` is its prediction test, which fails when a figure strays more than 15% from its prediction. benches/trimdac/linearity.sp sweeps all 64 codes of both outputs in one dc analysis, and `signoff run signoff/trimdac.toml` checks the DAC's layout and runs the bench at 40 mismatch samples at tt, ss_hot and ff_cold on the extracted netlist. `tansel layout trimdac` (also part of `make layout`) draws design/trimdac/trimdac.spice with the preamp's flow and writes build/gds/trimdac.gds and build/views/trimdac/trimdac.lef, and `tansel structure trimdac` checks the dummy at each end of the string and the units' order. studies/trimdac_settling.sp, run by `make studies`, times a full-scale code step into 1 pF. doc/trimdac.rst gives the design, its figures and the runs that made them.
 
 ## State
 
-The lookup tables, the sizing tool with its prediction test, the preamp netlist it writes, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, every specification row is met after extraction at tt, ss_hot and ff_cold and over 40 mismatch samples, and every planted fault is caught, so `signoff run signoff/preamp.toml` ends in SIGNOFF PASS. The trim DAC is sized and meets its DNL and INL rows on the schematic at every corner over 40 mismatch samples, so `signoff run signoff/trimdac.toml` ends in SIGNOFF OPEN on those rows until its layout exists. What stays open is listed in signoff/pending: the trim DAC's layout, the views and verify commands, the benches and views not built yet, and the listed misses.
+The lookup tables, the sizing tool with its prediction test, the preamp netlist it writes, its layout and its benches exist. The layout is clean in DRC, matches its schematic in LVS, every specification row is met after extraction at tt, ss_hot and ff_cold and over 40 mismatch samples, and every planted fault is caught, so `signoff run signoff/preamp.toml` ends in SIGNOFF PASS. The trim DAC is sized and drawn, clean in DRC and LVS, meets its DNL and INL rows after extraction at every corner over 40 mismatch samples and catches its two planted faults, so `signoff run signoff/trimdac.toml` ends in SIGNOFF PASS. What stays open is listed in signoff/pending: the views and verify commands, the benches and views not built yet, and the listed misses.
