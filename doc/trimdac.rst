@@ -538,6 +538,14 @@ or with a unit shorted, the item named fails. The drawn layout passes, and
 fails the dummies item with either dummy cell deleted. A missing or garbled
 GDS stops the check with a message.
 
+CI time
+-------
+
+On two cores the trim DAC's sign-off step of .ci/run took 992 s at commit
+f11e04e, 338 s for the 120 linearity runs and 654 s for the two faults. On all
+cores ``signoff run signoff/trimdac.toml`` took 286 s. doc/ci.rst gives every
+step.
+
 Hand checks
 -----------
 
