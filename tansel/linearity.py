@@ -42,10 +42,10 @@ def endpoint_fit(taps):
     return Linearity(lsb, span, dnl, inl)
 
 
-def read_taps(path, codes):
+def read_rows(path, what):
     path = Path(path)
     if not path.is_file():
-        raise LinearityError(f"no tap file at {path}")
+        raise LinearityError(f"no {what} at {path}")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -54,6 +54,11 @@ def read_taps(path, codes):
             rows.append([float(word) for word in line.split()])
         except ValueError:
             raise LinearityError(f"{path}:{number}: unreadable line: {line.strip()}") from None
+    return rows
+
+
+def read_taps(path, codes):
+    rows = read_rows(path, "tap file")
     if len(rows) != codes:
         raise LinearityError(f"{path} holds {len(rows)} codes, {codes} are expected")
     width = len(rows[0])

@@ -126,6 +126,23 @@ class Anchor:
         return self.x0 == self.x1
 
 
+def load_devices(distinct, work_folder, magic):
+    from tansel.layout import devices as generators
+
+    paths = generators.draw(distinct, Path(work_folder) / "devices", magic=magic)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for path in paths.values():
+        layout.read(str(path))
+    geometries = {}
+    for cell in distinct:
+        found = layout.cell(cell.name)
+        if found is None:
+            raise LayoutError(f"Magic's layout of {cell.name} holds no cell of that name")
+        geometries[cell.name] = read_geometry(layout, found)
+    return layout, geometries
+
+
 def shift(shape, x, y):
     return (shape[0] + x, shape[1] + y, shape[2] + x, shape[3] + y)
 

@@ -1,4 +1,3 @@
-from pathlib import Path
 
 import klayout.db as db
 
@@ -305,18 +304,7 @@ def build(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
     cells = {device.name: device_cell(device) for device in devices_list if device.name not in PAIR}
     pair = pair_cell(devices)
     distinct = sorted(set(cells.values()) | {pair}, key=lambda cell: cell.name)
-    paths = generators.draw(distinct, Path(work_folder) / "devices", magic=magic)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for path in paths.values():
-        layout.read(str(path))
-    geometries = {}
-    for cell in distinct:
-        found = layout.cell(cell.name)
-        if found is None:
-            raise LayoutError(f"Magic's layout of {cell.name} holds no cell of that name")
-        geometries[cell.name] = draw.read_geometry(layout, found)
+    layout, geometries = draw.load_devices(distinct, work_folder, magic)
 
     core, spines, labels, pins, joint = build_core(layout, devices_list, ports, geometries, cells, pair)
 

@@ -1,6 +1,5 @@
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -328,18 +327,7 @@ def build(netlist_path, out_folder, work_folder, views_folder, magic="magic"):
     end_cells = {name: generators.resistor_cell(device.model, device.l, LONGEST_END_STRIPE)
                  for name, device in ends.items()}
     distinct = sorted(set(cells.values()) | {unit_cell} | set(end_cells.values()), key=lambda cell: cell.name)
-    paths = generators.draw(distinct, Path(work_folder) / "devices", magic=magic)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for path in paths.values():
-        layout.read(str(path))
-    geometries = {}
-    for cell in distinct:
-        found = layout.cell(cell.name)
-        if found is None:
-            raise LayoutError(f"Magic's layout of {cell.name} holds no cell of that name")
-        geometries[cell.name] = draw.read_geometry(layout, found)
+    layout, geometries = draw.load_devices(distinct, work_folder, magic)
 
     count = len(units)
     places = {tree: tree_places(tree, bits, switches, inverters, ports) for tree in TREES}

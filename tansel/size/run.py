@@ -33,9 +33,9 @@ def context(spec_path, limits_path, lut_folder):
     return preamp.Context(spec, limits, corners, operating, lines)
 
 
-def remove(folder):
-    for name in OUTPUTS:
-        for path in (folder / name, folder / f".{name}.partial"):
+def remove(folder, outputs=OUTPUTS):
+    for name in outputs:
+        for path in (Path(folder) / name, Path(folder) / f".{name}.partial"):
             path.unlink(missing_ok=True)
 
 
@@ -87,9 +87,7 @@ TRIMDAC_OUTPUTS = ("trimdac.spice", "trimdac.sch", "trimdac.sym", "sizing.md", "
 
 
 def remove_trimdac(folder):
-    for name in TRIMDAC_OUTPUTS:
-        for path in (Path(folder) / name, Path(folder) / f".{name}.partial"):
-            path.unlink(missing_ok=True)
+    remove(folder, TRIMDAC_OUTPUTS)
 
 
 def trimdac_context(spec_path, limits_path, lut_folder):

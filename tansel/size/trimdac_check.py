@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tansel.errors import TanselError
-from tansel.linearity import LinearityError, endpoint_fit, read_taps
+from tansel.linearity import LinearityError, endpoint_fit, read_rows, read_taps
 from tansel.size.trimdac import ports
 from tansel.spice import corner_header, run_deck
 
@@ -147,17 +147,10 @@ def read_linearity(name, folder, result, codes):
 
 
 def read_waveform(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no waveform at {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise CheckError(f"{path}:{number}: unreadable line: {line.strip()}") from None
+    try:
+        rows = read_rows(path, "waveform")
+    except LinearityError as error:
+        raise CheckError(str(error)) from None
     if not rows or any(len(row) != 4 for row in rows):
         raise CheckError(f"{path} does not hold time and voltage pairs of two outputs on every line")
     return [row[0] for row in rows], [[row[1] for row in rows], [row[3] for row in rows]]

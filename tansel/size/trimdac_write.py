@@ -5,15 +5,12 @@ from tansel.size.devices import RULE, Mos
 from tansel.size.resistors import GRID_UM, WIDTHS
 from tansel.size.trimdac import CORNERS, WALK_CORRECTION, linearity_factors, ports
 from tansel.size.trimdac_check import SEEDS, TOLERANCE, header_line
-from tansel.size.write import device_line, number
+from tansel.size.write import group_lines, number
 
 
 def netlist(design, generator):
     lines = [f"* made by {generator}", "", f".subckt trimdac {' '.join(ports(design.request.bits))}"]
-    for group in design.groups:
-        lines.append("")
-        lines += [f"* {text}" for text in group.comment]
-        lines += [device_line(device) for device in group.devices]
+    lines += group_lines(design.groups)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -18,14 +18,20 @@ def device_line(device):
     return f"{device.name} {nets} sky130_fd_pr__res_xhigh_po_{device.variant} l={device.length:g}"
 
 
+def group_lines(groups):
+    lines = []
+    for group in groups:
+        lines.append("")
+        lines += [f"* {text}" for text in group.comment]
+        lines += [device_line(device) for device in group.devices]
+    return lines
+
+
 def netlist(design, generator):
     lines = [f"* made by {generator}", ".include clockgen.spice", "",
              f".subckt preamp {PORTS}", f"xcore {PORTS} mirror mirror preamp_core", ".ends", "",
              f".subckt preamp_core {PORTS} mirror loadgate", "xclock clk ph1 ph1b ph2 ph2b vdd vss clockgen"]
-    for group in design.groups:
-        lines.append("")
-        lines += [f"* {text}" for text in group.comment]
-        lines += [device_line(device) for device in group.devices]
+    lines += group_lines(design.groups)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
