@@ -20,8 +20,8 @@ def probe(device, parameter):
 
 def currents(corner, devices):
     process, temp, vdd = CORNERS[corner]
-    lines = [header(process, temp, vdd), "xdut vdd 0 inp inn drvp drvn outp outn clk preamp",
-             f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}", "vip inp 0 1.3", "vin inn 0 1.3",
+    lines = [header(process, temp, vdd), "xdut vdd 0 inp inn common drvp drvn outp outn clk preamp",
+             f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}", "vip inp 0 1.3", "vin inn 0 1.3", "vcm common 0 1.3",
              ".option noopiter gminsteps=0 srcsteps=0", ".control", "op"]
     lines += [f"print {probe(device, parameter)}" for device in devices for parameter in ("id", "gm")]
     lines += [".endc", ".end"]

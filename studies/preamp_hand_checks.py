@@ -18,8 +18,8 @@ def operating_point(corner):
     process, temp, vdd = CORNERS[corner]
     lines = [header(process, temp, vdd)]
     lines += [
-        "xdut vdd 0 inp inn drvp drvn outp outn clk preamp", f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}",
-        "vip inp 0 1.3 ac 0.5", "vin inn 0 1.3 ac -0.5", "cp outp 0 1p", "cn outn 0 1p",
+        "xdut vdd 0 inp inn common drvp drvn outp outn clk preamp", f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}",
+        "vip inp 0 1.3 ac 0.5", "vin inn 0 1.3 ac -0.5", "vcm common 0 1.3", "cp outp 0 1p", "cn outn 0 1p",
         "xreplica replica 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=20", "vreplica replica 0 1",
         ".option noopiter gminsteps=0 srcsteps=0", ".control", "op",
     ]

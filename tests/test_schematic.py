@@ -59,7 +59,7 @@ def test_xschem_netlists_the_sized_devices(tmp_path):
     output = xschem_netlist(folder, tmp_path / "home")
     text = output.read_text()
     assert "IS MISSING" not in text, text
-    assert "\n.subckt preamp vdd vss inp inn drvp drvn outp outn clk\n" in text
+    assert "\n.subckt preamp vdd vss inp inn vcm drvp drvn outp outn clk\n" in text
 
     # the wrapper's instance xcore disappears in the drawing, one level deep
     expected = by_name(netlist.flatten(netlist.parse(NETLIST), "preamp"), "xcore.")
@@ -132,8 +132,8 @@ def test_block_symbol_pins_follow_the_ports(tmp_path):
     write_schematic(NETLIST, tmp_path, GENERATOR)
     symbol = read_symbol(tmp_path / "preamp.sym", "preamp.sym")
     assert [pin.name for pin in symbol.pins] == netlist.parse(NETLIST)["preamp"].ports
-    assert [pin.direction for pin in symbol.pins] == ["inout", "inout", "in", "in", "out", "out", "out", "out",
-                                                      "in"]
+    assert [pin.direction for pin in symbol.pins] == ["inout", "inout", "in", "in", "inout", "out", "out", "out",
+                                                      "out", "in"]
     assert [pin.name for pin in symbol.pins if pin.x > 0] == ["drvp", "drvn", "outp", "outn"]
     text = (tmp_path / "preamp.sym").read_text()
     assert 'format="@name @pinlist preamp"' in text

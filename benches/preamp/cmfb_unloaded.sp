@@ -1,5 +1,5 @@
 preamp common-mode loop, nothing on the outputs
-xdut vdd 0 inp inn drvp drvn outp outn clk mirror loadgate preamp_core
+xdut vdd 0 inp inn common drvp drvn outp outn clk mirror loadgate preamp_core
 vtian loadgate mirror dc 0 ac 0 pulse(0 1m 1u 1n 1n 1 1)
 itian 0 mirror dc 0 ac 0
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 preamp common-mode rejection at 500 kHz, clock held in ph1
-xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 {vdd}
 vcm common 0 dc 1.3 ac 0

@@ -1,5 +1,5 @@
 preamp input-referred noise, clock held in ph1
-xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 {vdd}
 vcm common 0 1.3

@@ -1,6 +1,7 @@
 preamp residual offset and chopped gain, clock running at 500 kHz
-xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
+vcm common 0 1.3
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 995n 2u)
 cdp drvp 0 240.6f
 cdn drvn 0 240.6f

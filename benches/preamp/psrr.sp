@@ -1,6 +1,7 @@
 preamp supply rejection at 500 kHz, clock held in ph1
-xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 dc {vdd} ac 0
+vcm common 0 1.3
 vip inp 0 dc 1.3 ac 0.5
 vin inn 0 dc 1.3 ac -0.5
 cdp drvp 0 240.6f

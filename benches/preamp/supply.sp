@@ -1,5 +1,5 @@
 preamp supply current, clock running at 500 kHz
-xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 995n 2u)
 vcm common 0 1.3

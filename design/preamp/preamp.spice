@@ -1,18 +1,26 @@
 * made by tansel size preamp --spec specs/preamp.toml
 .include clockgen.spice
 
-.subckt preamp vdd vss inp inn drvp drvn outp outn clk
-xcore vdd vss inp inn drvp drvn outp outn clk mirror mirror preamp_core
+.subckt preamp vdd vss inp inn vcm drvp drvn outp outn clk
+xcore vdd vss inp inn vcm drvp drvn outp outn clk mirror mirror preamp_core
 .ends
 
-.subckt preamp_core vdd vss inp inn drvp drvn outp outn clk mirror loadgate
-xclock clk ph1 ph1b ph2 ph2b vdd vss clockgen
+.subckt preamp_core vdd vss inp inn vcm drvp drvn outp outn clk mirror loadgate
+xclock clk ph1 ph1b ph2 ph2b drive1 drive1b drive2 drive2b reset resetb vdd vss clockgen
 
 * bridge drive chopper
-xdpu drvp ph1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xdpd drvp ph2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-xdnu drvn ph2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xdnd drvn ph1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xdpu drvp drive1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xdpd drvp drive2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xdnu drvn drive2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xdnd drvn drive1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+
+* drive lines shorted at vdd/2 while the sense nodes are reset
+xshortn drvp reset drvn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xshortp drvp resetb drvn vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+
+* reset of the sense nodes to vcm, each switch in an n-well of its own at vcm
+xresetp inp resetb vcm vcm sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+xresetn inn resetb vcm vcm sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 
 * constant-gm bias, xpa a replica of the input pair
 * Devices of more than one finger give the finger's width as w and the finger count as m and as

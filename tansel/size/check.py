@@ -55,8 +55,8 @@ def probe(name, kind):
 
 def operating_deck(header, devices):
     lines = ["sized preamp operating point", header.rstrip(),
-             "xdut vdd 0 inp inn drvp drvn outp outn clk preamp", "vdd vdd 0 {vdd}", "vclk clk 0 {vdd}",
-             "vip inp 0 1.3", "vin inn 0 1.3", "cp outp 0 1p", "cn outn 0 1p",
+             "xdut vdd 0 inp inn vcm drvp drvn outp outn clk preamp", "vdd vdd 0 {vdd}", "vclk clk 0 {vdd}",
+             "vip inp 0 1.3", "vin inn 0 1.3", "vcm vcm 0 1.3", "cp outp 0 1p", "cn outn 0 1p",
              ".option noopiter gminsteps=0 srcsteps=0",
              ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}", ".control", "op"]
     nets = sorted({net for device in devices.values() for net in device["nets"]} - {"vss"})
@@ -70,7 +70,7 @@ def operating_deck(header, devices):
 
 
 # the core's ports reach the bench's nets, and the joined mirror and loadgate the wrapper's net
-PORT_NODES = {"vdd": "vdd", "inp": "inp", "inn": "inn", "drvp": "drvp", "drvn": "drvn", "outp": "outp",
+PORT_NODES = {"vdd": "vdd", "inp": "inp", "inn": "inn", "vcm": "vcm", "drvp": "drvp", "drvn": "drvn", "outp": "outp",
               "outn": "outn", "clk": "clk", "mirror": "xdut.mirror", "loadgate": "xdut.mirror"}
 
 

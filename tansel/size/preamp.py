@@ -188,10 +188,20 @@ def build(context, reference, corner="tt", slow="ss_hot"):
     rule = "sized by rule for the bridge drive's settling"
     design.groups = [
         Group(["bridge drive chopper"], [
-            Mos("xdpu", "pfet", ("drvp", "ph1b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1, RULE, rule),
-            Mos("xdpd", "nfet", ("drvp", "ph2", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE, rule),
-            Mos("xdnu", "pfet", ("drvn", "ph2b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1, RULE, rule),
-            Mos("xdnd", "nfet", ("drvn", "ph1", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE, rule)]),
+            Mos("xdpu", "pfet", ("drvp", "drive1b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1, RULE,
+                rule),
+            Mos("xdpd", "nfet", ("drvp", "drive2", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE,
+                rule),
+            Mos("xdnu", "pfet", ("drvn", "drive2b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1, RULE,
+                rule),
+            Mos("xdnd", "nfet", ("drvn", "drive1", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE,
+                rule)]),
+        Group(["drive lines shorted at vdd/2 while the sense nodes are reset"], [
+            Mos("xshortn", "nfet", ("drvp", "reset", "drvn", "vss"), spec["drive_short", "nfet_width"],
+                spec["drive_short", "length"], 1, OFF, "by rule, closed only during the reset"),
+            Mos("xshortp", "pfet", ("drvp", "resetb", "drvn", "vdd"), spec["drive_short", "pfet_width"],
+                spec["drive_short", "length"], 1, OFF, "by rule, closed only during the reset")]),
+        Group(["reset of the sense nodes to vcm, each switch in an n-well of its own at vcm"], reset_switches(spec)),
         Group(["constant-gm bias, xpa a replica of the input pair",
                "Devices of more than one finger give the finger's width as w and the finger count as m and as",
                "mult, because the kit's models depend on the finger width and its mismatch term divides by mult.",
@@ -224,6 +234,21 @@ def build(context, reference, corner="tt", slow="ss_hot"):
     gain_group.devices = [resistor_for(lines, "xrlp", "1p41", ("ap", "cm", "vss"), 1 / needed),
                           resistor_for(lines, "xrln", "1p41", ("cm", "an", "vss"), 1 / needed)]
     return design
+
+
+def reset_switches(spec):
+    width, length = spec["reset_switch", "width"], spec["reset_switch", "length"]
+    note = "by rule, closed only during the reset"
+    return [Mos("xresetp", "pfet", ("inp", "resetb", "vcm", "vcm"), width, length, 1, OFF, note),
+            Mos("xresetn", "pfet", ("inn", "resetb", "vcm", "vcm"), width, length, 1, OFF, note)]
+
+
+def reset_resistance(spec, operating, corner):
+    # The gate is at vss and the body at the source, so VSG is vcm at VSB = 0. The tables hold
+    # 10 um fingers, so the figure leaves out the narrow-width effects of a 1 um switch.
+    device = Mos("unit", "pfet", (), spec["reset_switch", "width"], spec["reset_switch", "length"])
+    levels = (spec["reset_switch", "common_mode_low"], spec["reset_switch", "common_mode_high"])
+    return {level: 1 / operating.switch_conductance(device, level, 0.0) for level in levels}
 
 
 def output_chopper(spec, operating, corner):
@@ -432,6 +457,9 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     shares["gain resistors"] = 4 * kt / rl
     ron = 1 / (points["xo1n"]["gds"] + points["xo1p"]["gds"])
     figures["ron_ohm"] = ron
+    resets = reset_resistance(spec, operating, corner)
+    figures["reset_ron_low_ohm"] = resets[spec["reset_switch", "common_mode_low"]]
+    figures["reset_ron_high_ohm"] = resets[spec["reset_switch", "common_mode_high"]]
     input_referred = {label: 2 * value / gm1 ** 2 for label, value in shares.items()}
     input_referred["output switches"] = 2 * 4 * kt * ron / gain ** 2
     total = sum(input_referred.values())

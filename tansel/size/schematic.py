@@ -19,6 +19,7 @@ KIT_SYMBOLS = {
     "sky130_fd_pr__res_xhigh_po_2p85": "res_xhigh_po_2p85",
     "sky130_fd_pr__res_xhigh_po_5p73": "res_xhigh_po_5p73",
 }
+SUPPLIES = ("vdd", "vss")
 PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
 COLUMN_PITCH = 240
@@ -171,15 +172,21 @@ def port_directions(subcircuits, cell):
     except netlist.NetlistError:
         devices = []
     terminals = {}
+    driven = set()
     for device in devices:
         for terminal, net in device.nets.items():
             terminals.setdefault(net, set()).add(terminal)
+        channel = (device.nets.get("d"), device.nets.get("s"))
+        for first, second in (channel, channel[::-1]):
+            if second in SUPPLIES:
+                driven.add(first)
     directions = {}
     for port in subcircuits[cell].ports:
         reached = terminals.get(port, set())
         if not reached or reached & {"b", "body"}:
             directions[port] = "inout"
-        elif reached == {"g"}:
+        elif reached == {"g"} or ("g" in reached and port not in driven):
+            # a sense node reaches its reset switch's drain as well as the pair's gate
             directions[port] = "in"
         else:
             directions[port] = "out"

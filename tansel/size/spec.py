@@ -72,6 +72,17 @@ KEYS = {
         "pfet_width": Key("um", 0.42, 40, "pull-up width, sized by rule"),
         "length": Key("um", 0.5, 4, "L of the four drive switches"),
     },
+    "drive_short": {
+        "nfet_width": Key("um", 0.42, 20, "width of the nfet that shorts drvp to drvn during the reset, by rule"),
+        "pfet_width": Key("um", 0.42, 40, "width of its pfet, by rule"),
+        "length": Key("um", 0.5, 4, "L of both"),
+    },
+    "reset_switch": {
+        "width": Key("um", 0.42, 10, "width of each pfet that resets a sense node to vcm, by rule"),
+        "length": Key("um", 0.5, 4, "L of the reset switches"),
+        "common_mode_low": Key("V", 0.5, 2.0, "least vcm at which the on-resistance is predicted"),
+        "common_mode_high": Key("V", 0.5, 2.0, "greatest vcm at which the on-resistance is predicted"),
+    },
     "bench": {
         "input_common_mode": Key("V", 0.5, 2.0, "common mode of inp and inn"),
         "output_load": Key("F", 0, 10e-12, "capacitance on each output"),

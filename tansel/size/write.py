@@ -3,7 +3,7 @@ import math
 
 from tansel.size.devices import CAPACITOR, Mos, OFF, RULE, SATURATED, SWITCH
 
-PORTS = "vdd vss inp inn drvp drvn outp outn clk"
+PORTS = "vdd vss inp inn vcm drvp drvn outp outn clk"
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 ROLES = {SATURATED: "held by the prediction test", SWITCH: "switch, held by gds", RULE: "by rule", OFF: "off",
          CAPACITOR: "MOS capacitor, held by the cmfb benches"}
@@ -30,7 +30,8 @@ def group_lines(groups):
 def netlist(design, generator):
     lines = [f"* made by {generator}", ".include clockgen.spice", "",
              f".subckt preamp {PORTS}", f"xcore {PORTS} mirror mirror preamp_core", ".ends", "",
-             f".subckt preamp_core {PORTS} mirror loadgate", "xclock clk ph1 ph1b ph2 ph2b vdd vss clockgen"]
+             f".subckt preamp_core {PORTS} mirror loadgate",
+             "xclock clk ph1 ph1b ph2 ph2b drive1 drive1b drive2 drive2b reset resetb vdd vss clockgen"]
     lines += group_lines(design.groups)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -78,6 +79,8 @@ BLOCK_ROWS = (
     ("controlled load current", "cmfb_ictl_ua", "uA", 1, 3),
     ("reference current", "reference_ua", "uA", 1, 3),
     ("closed output switch", "ron_ohm", "ohm", 1, 4),
+    ("closed reset switch, vcm at its least", "reset_ron_low_ohm", "kohm", 1e-3, 3),
+    ("closed reset switch, vcm at its greatest", "reset_ron_high_ohm", "kohm", 1e-3, 3),
     ("input capacitance", "cin_ff", "fF", 1, 3),
 )
 

@@ -1,7 +1,7 @@
 preamp operating point by ngspice's default search, clock held in ph1
 * Keep out the benches' .option noopiter gminsteps=0 srcsteps=0 and their node sets. Newton,
 * gmin and source stepping as ngspice does them by default are the case (design review R17).
-xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 {vdd}
 vcm common 0 1.3

@@ -1,7 +1,7 @@
 preamp after a supply ramp, sense nodes on 1 Gohm only, clock running at 500 kHz
 * Keep out the benches' switch that holds the sense nodes at the common mode until 50 ns. The
 * pseudo-transient then leaves them where the supply ramp put them (design review R18).
-xdut vdd 0 inp inn drvp drvn outp outn clk preamp
+xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 995n 2u)
 vcm common 0 1.3
