@@ -6,7 +6,7 @@ Clock generator gap, ff
 
 vdd vdd 0 {supply}
 vclk clk 0 pulse(0 {supply} 0 1n 1n 999n 2u)
-xdut clk ph1 ph1b ph2 ph2b vdd 0 clockgen
+xdut clk ph1 ph1b ph2 ph2b drive1 drive1b drive2 drive2b reset resetb vdd 0 clockgen
 cl1 ph1 0 200f
 cl2 ph2 0 200f
 cl3 ph1b 0 200f
