@@ -7,19 +7,7 @@ xone vdd 0 inp1 inn1 drvp1 drvn1 outp1 outn1 clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 995n 2u)
 vcm common 0 1.3
-rbp inp common 1g
-rbn inn common 1g
-rbp1 inp1 common 1g
-rbn1 inn1 common 1g
 
-* hold the sense nodes at the common mode until 50 ns, as a switched sense bias would, so that
-* the operating point starts them at 1.3 V instead of where the power-up leaves them
-vhold hold 0 pulse({vdd} 0 50n 1n 1n 1 1)
-shp inp common hold 0 bias
-shn inn common hold 0 bias
-shp1 inp1 common hold 0 bias
-shn1 inn1 common hold 0 bias
-.model bias sw vt={vdd/2} ron=1k roff=1e16
 cpp drvp inp 120.3f
 cpn drvn inp 120.3f
 cnp drvp inn 120.3f
@@ -33,10 +21,17 @@ cn outn 0 1p
 cp1 outp1 0 1p
 cn1 outn1 0 1p
 
-* Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
-* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
-* some hundred volts across it, and settle on false operating points or stop on an overflow.
-.option noopiter gminsteps=0 srcsteps=0
+* Find the operating point by ngspice's default search, Newton from the node sets and initial
+* conditions below with gmin and source stepping behind it. The pseudo-transient that the
+* held-clock benches use starts every node from 0 V and ignores .ic, and from there the counters
+* of two blocks in one deck came up in different states.
+
+* Start both reset counters in their last state, so that each block resets its sense nodes
+* from 2 to 4 us, before the windows, and next at 68 us (design review R24).
+.ic v(xdut.xcore.xclock.q0)={vdd} v(xdut.xcore.xclock.q1)={vdd} v(xdut.xcore.xclock.q2)={vdd} v(xdut.xcore.xclock.q3)={vdd} v(xdut.xcore.xclock.q4)={vdd} v(xdut.xcore.xclock.held0)={vdd}
+.ic v(xdut.xcore.xclock.xbit1.held)=0 v(xdut.xcore.xclock.xbit2.held)=0 v(xdut.xcore.xclock.xbit3.held)=0 v(xdut.xcore.xclock.xbit4.held)=0 v(xdut.xcore.xclock.first)=0 v(xdut.xcore.xclock.second)=0
+.ic v(xone.xcore.xclock.q0)={vdd} v(xone.xcore.xclock.q1)={vdd} v(xone.xcore.xclock.q2)={vdd} v(xone.xcore.xclock.q3)={vdd} v(xone.xcore.xclock.q4)={vdd} v(xone.xcore.xclock.held0)={vdd}
+.ic v(xone.xcore.xclock.xbit1.held)=0 v(xone.xcore.xclock.xbit2.held)=0 v(xone.xcore.xclock.xbit3.held)=0 v(xone.xcore.xclock.xbit4.held)=0 v(xone.xcore.xclock.first)=0 v(xone.xcore.xclock.second)=0
 
 * Tighten the relative tolerance from 1e-3. With the default, the fingered schematic at ff_cold
 * took one step at a clock edge to a false state with the tail 0.6 V above vdd, held by the
