@@ -76,7 +76,12 @@ def extract(layout):
         extractor.connect(layers[name])
     for lower, upper in zip(chain, chain[1:]):
         extractor.connect(layers[lower], layers[upper])
-    extractor.connect(layers["licon"], layers["diff"])
+
+    # diffusion conducts beside its gates, never under them
+    layers["sides"] = layers["diff"] - layers["poly"]
+    extractor.register(layers["sides"], "sides")
+    extractor.connect(layers["sides"])
+    extractor.connect(layers["licon"], layers["sides"])
     extractor.connect(layers["licon"], layers["tap"])
     extractor.connect(layers["met3"], labels)
     extractor.extract_netlist()
