@@ -11,7 +11,7 @@ from tansel.layout import devices as generators
 from conftest import ROOT, fake_tool
 
 NETLIST = ROOT / "design" / "preamp" / "preamp.spice"
-PORTS = ("vdd", "vss", "inp", "inn", "drvp", "drvn", "outp", "outn", "clk")
+PORTS = ("vdd", "vss", "inp", "inn", "vcm", "drvp", "drvn", "outp", "outn", "clk")
 NFET = generators.Cell("sky130_fd_pr__nfet_g5v0d10v5", 2.0, 0.5, 1)
 RESISTOR = generators.Cell("sky130_fd_pr__res_xhigh_po_1p41", 0, 10.0, 1)
 
@@ -168,7 +168,8 @@ def test_unreadable_value_is_refused(tmp_path, value):
 
 def test_preamp_netlist_flattens():
     devices = {device.name: device for device in real_devices()}
-    assert len(devices) == 79
+    assert len(devices) == 259
+    assert len([name for name in devices if name.startswith("xclock.")]) == 210
     inverter = devices["xclock.xin.xp"]
     assert (inverter.w, inverter.l) == (2.0, 0.5)
 
@@ -227,3 +228,58 @@ def test_layout_writes_gds_and_lef(tmp_path):
 @pytest.mark.parametrize("finger, fingers", [(12.0, 1), (2.0, 2)])
 def test_finger_at_its_limit_is_drawn(finger, fingers):
     assert generators.mos_cell("nfet", finger, 1.0, fingers).count == fingers
+
+
+def netlist_copy(root, old, new):
+    for name in ("preamp.spice", "clockgen.spice"):
+        text = (NETLIST.parent / name).read_text()
+        if name == "preamp.spice":
+            assert old in text
+            text = text.replace(old, new)
+        (root / name).write_text(text)
+    return root / "preamp.spice"
+
+
+def test_floorplan_refuses_a_missing_switch(tmp_path, capsys):
+    line = "xresetn inn resetb vcm vcm sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n"
+    assert run_layout(tmp_path, netlist_copy(tmp_path, line, "")) == 2
+    assert "the floorplan places xresetn, which the netlist does not have" in capsys.readouterr().err
+    assert outputs(tmp_path) == []
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xresetn inn resetb vcm vcm", "xresetn inn resetb vss vcm"),
+    ("xresetn inn resetb vcm vcm", "xresetn inp resetb vcm vcm"),
+])
+def test_floorplan_refuses_a_miswired_switch(tmp_path, capsys, line, message):
+    assert run_layout(tmp_path, netlist_copy(tmp_path, line, message)) == 2
+    assert "xresetn" in capsys.readouterr().err
+    assert outputs(tmp_path) == []
+
+
+def test_reset_switch_wells_and_clock_band(tmp_path):
+    assert run_layout(tmp_path) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "preamp_core.gds"))
+    core = layout.cell("preamp_core")
+    boxes = {}
+    for instance in core.each_inst():
+        boxes.setdefault(instance.cell.name, []).append(instance.dbbox())
+    pair = boxes["pfet_w11p9_l1_nf18"]
+    left, right = sorted(boxes["pfet_w1_l0p5_nf1"], key=lambda box: box.left)
+
+    # one switch on each side of the pair, 2.1 um from its n-well, level with its middle
+    assert pytest.approx(min(box.left for box in pair) - left.right) == 2.1
+    assert pytest.approx(right.left - max(box.right for box in pair)) == 2.1
+    middle = (min(box.bottom for box in pair) + max(box.top for box in pair)) / 2
+    assert left.bottom < middle < right.top
+    assert pytest.approx((left.center().y + right.center().y) / 2, abs=0.01) == middle
+
+    # the clock band lies below the resistors, the pair above everything
+    clock = [box for name, found in boxes.items() if name.startswith(("nfet_w1_l0p5", "nfet_w0p42"))
+             for box in found]
+    resistors = [box for name, found in boxes.items() if name.startswith("res_") for box in found]
+    assert max(box.top for box in clock) < min(box.bottom for box in resistors)
+    assert min(box.bottom for box in pair) > max(box.top for name, found in boxes.items()
+                                                  if name != "pfet_w11p9_l1_nf18" and not name.startswith("pfet_w1_l0p5")
+                                                  for box in found)

@@ -11,19 +11,29 @@ PAIR = ("xm1", "xm2")
 PAIR_ROWS = ("ABBA", "BAAB")
 
 # floorplan, bottom to top; devices not named here are refused
-CLOCK_BAND = ("xclock.", "xdpu", "xdpd", "xdnu", "xdnd")
+CLOCK_BAND = ("xclock.xbit1.", "xclock.xbit2.", "xclock.xbit3.", "xclock.xbit4.", "xclock.xlow.", "xclock.xhigh.",
+              "xclock.xfull.", "xclock.", "xdpd", "xdnd", "xshortn", "xshortp", "xdpu", "xdnu")
 RESISTOR_ROW = ("xrb", "xrr", "xrdh", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp", "xrsp")
 NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss",
             "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp", "xcref")
 PMOS_ROW = ("xsp", "xpd", "xpr", "xpa", "xpb", "xo1p", "xo3p", "xt", "xo2p", "xo4p", "xct", "xcs", "xcr")
-ROW_WIDTH = 110.0
+RESET_SWITCHES = ("xresetp", "xresetn")
+ROW_WIDTH = 148.0
+
+# The clock band is filled top row first in the order above, block by block, a block being the
+# smallest instance of at most BLOCK_SIZE devices and a gate one of at most GATE_SIZE. Neighbours of
+# one kind and body share their well and stand closer.
+BLOCK_SIZE = 20
+GATE_SIZE = 8
+NEIGHBOUR_GAP = 0.4
+CLOCK_ROW_GAP = 0.6
 
 # Keep the amplifier's outputs and inputs in a symmetric group between supplies, and the
 # clock and drive nets apart from them, on spines and in every channel, so that their
 # couplings into an and ap match.
 SENSITIVE = ("an", "inp", "tail", "inn", "ap")
 OUTPUTS = ("outp", "outn")
-CLOCKS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "drvp", "drvn")
+CLOCKS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "drvp", "drvn", "reset", "resetb")
 SUPPLIES = ("vdd", "vss")
 
 
@@ -87,17 +97,127 @@ def select(devices, names):
     return chosen
 
 
-def split_rows(items, widths, limit):
+def band_blocks(devices, names):
+    blocks = []
+    named = []
+    taken = set()
+    for name in names:
+        if name.endswith("."):
+            members = [device for device in devices.values()
+                       if device.name.startswith(name) and device.name not in taken]
+            taken.update(device.name for device in members)
+            blocks += [split_instances(block, GATE_SIZE) for block in split_instances(members, BLOCK_SIZE)]
+        elif name in devices:
+            named.append(devices[name])
+            taken.add(name)
+        else:
+            raise LayoutError(f"the floorplan places {name}, which the netlist does not have")
+    if named:
+        blocks.append([named])
+    return blocks
+
+
+def split_instances(members, size):
+    counts = {}
+    for device in members:
+        for prefix in prefixes(device.name):
+            counts[prefix] = counts.get(prefix, 0) + 1
+    groups = {}
+    for device in members:
+        key = next((prefix for prefix in prefixes(device.name) if counts[prefix] <= size), device.name)
+        groups.setdefault(key, []).append(device)
+    return list(groups.values())
+
+
+def prefixes(name):
+    parts = name.split(".")
+    return [".".join(parts[:depth]) + "." for depth in range(1, len(parts))]
+
+
+def neighbour_gap(first, second):
+    if first.kind == second.kind != "res" and first.nets["b"] == second.nets["b"]:
+        return NEIGHBOUR_GAP
+    return CELL_GAP
+
+
+def extent(items, widths):
+    gaps = sum(neighbour_gap(first, second) for first, second in zip(items, items[1:]))
+    return sum(widths[item.name] for item in items) + gaps
+
+
+def split_band(blocks, widths, limit):
+    # the narrowest rows that need no more rows than the limit does
+    count = len(fill_band(blocks, widths, limit))
+    low, high = 0.0, limit
+    while high - low > 0.5:
+        middle = (low + high) / 2
+        if len(fill_band(blocks, widths, middle)) > count:
+            low = middle
+        else:
+            high = middle
+    return fill_band(blocks, widths, high)
+
+
+def fill_band(blocks, widths, limit):
+    # each gate's pfets stand together and its nfets together, turned so that a gate begins
+    # with the kind that its left neighbour ends with; a block that fits a row is not split
     rows = [[]]
-    used = 0.0
-    for item in items:
-        width = widths[item.name] + CELL_GAP
-        if rows[-1] and used + width > limit:
-            rows.append([])
-            used = 0.0
-        rows[-1].append(item)
-        used += width
+    for block in blocks:
+        trial = turn(rows[-1], block)
+        if rows[-1] and extent(trial, widths) > limit:
+            if extent(turn([], block), widths) <= limit:
+                rows.append([])
+            else:
+                for gate in block:
+                    trial = turn(rows[-1], [gate])
+                    if rows[-1] and extent(trial, widths) > limit:
+                        rows.append([])
+                        trial = turn([], [gate])
+                    rows[-1] = trial
+                continue
+        rows[-1] = turn(rows[-1], block)
     return rows
+
+
+def turn(row, gates):
+    row = list(row)
+    for gate in gates:
+        pfets = [device for device in gate if device.kind == "pfet"]
+        others = [device for device in gate if device.kind != "pfet"]
+        row += pfets + others if row and row[-1].kind == "pfet" else others + pfets
+    return row
+
+
+def band_columns(rows, nets_outside, widths):
+    # Nets that join rows of the band only run on columns of their own, left of its rows when
+    # their devices lie mostly in the left half and right of them otherwise. A column carries
+    # nets whose row spans do not meet.
+    spans = {}
+    offsets = {}
+    for index, items in enumerate(rows):
+        for position, device in enumerate(items):
+            centre = extent(items[:position + 1], widths) - widths[device.name] / 2
+            for net in device.nets.values():
+                low, high = spans.get(net, (index, index))
+                spans[net] = (min(low, index), max(high, index))
+                offsets.setdefault(net, []).append(centre)
+    middle = max(extent(items, widths) for items in rows) / 2
+    local = sorted((net for net, (low, high) in spans.items() if high > low and net not in nets_outside),
+                   key=lambda net: (spans[net], net))
+    columns = {"left": [], "right": []}
+    assigned = {}
+    for net in local:
+        low, high = spans[net]
+        side = "left" if sum(offsets[net]) / len(offsets[net]) < middle else "right"
+        for index, column in enumerate(columns[side]):
+            if column < low:
+                columns[side][index] = high
+                assigned[net] = (side, index)
+                break
+        else:
+            assigned[net] = (side, len(columns[side]))
+            columns[side].append(high)
+    return assigned, len(columns["left"]), len(columns["right"])
 
 
 class Floorplan:
@@ -135,12 +255,44 @@ class Floorplan:
         self.finish_row(row)
         return row
 
+    def place_band_row(self, items, left, reach):
+        row = Row("clock")
+        x = left
+        previous = None
+        for device in items:
+            gap = neighbour_gap(previous, device) if previous else 0.0
+            x += gap
+            geometry = self.geometries[self.cells[device.name].name]
+            origin_x = draw.snap(x - geometry.bbox[0])
+            origin_y = draw.snap(self.y - geometry.bbox[1])
+            self.canvas.cell.insert(db.CellInstArray(
+                self.layout.cell(geometry.name).cell_index(),
+                db.Trans(round(origin_x * 1000), round(origin_y * 1000))))
+            anchors = draw.wire_mos(self.canvas, geometry, origin_x, origin_y, device.nets)
+            row.drops += draw.allocate_drops(anchors, device.name)
+            row.top = max(row.top, self.y + geometry.height)
+            placed = draw.shift(geometry.bbox, origin_x, origin_y)
+
+            # close neighbours share one n-well and one thick-oxide region, whose spacing rules they break apart
+            if gap == NEIGHBOUR_GAP:
+                bottom, top = max(placed[1], before[1]), min(placed[3], before[3])
+                layers = ("nwell", "hvi") if device.kind == "pfet" else ("hvi",)
+                for layer in layers:
+                    self.canvas.box(layer, before[2], bottom, placed[0], top)
+            x += geometry.width
+            previous, before = device, placed
+        self.right = max(self.right, x + CELL_GAP)
+        channel_top = draw.pack_row(self.canvas, row, row.top + CELL_GAP / 2, reach=reach)
+        self.rows.append(row)
+        self.y = channel_top + CLOCK_ROW_GAP
+        return row
+
     def finish_row(self, row):
         channel_top = draw.route_row(self.canvas, row, row.top + CELL_GAP / 2, track_order)
         self.rows.append(row)
         self.y = channel_top + CELL_GAP
 
-    def place_pair(self, devices, cell, left):
+    def place_pair(self, devices, cell, right, switches):
         geometry = self.geometries[cell.name]
         ring = geometry.ring_top
         step = ring[1] + ring[3]
@@ -151,20 +303,89 @@ class Floorplan:
         tail = first.nets["s"]
         if {first.nets["s"], first.nets["b"], second.nets["s"], second.nets["b"]} != {tail}:
             raise LayoutError("the input pair's sources and bodies are not one net")
+        sides = reset_sides(switches, gates)
+        slot = max((self.geometries[self.cells[device.name].name].width for device in switches), default=0.0)
+        slot += CELL_GAP if switches else 0.0
+        left = right - slot - geometry.width
         origin_x = draw.snap(left - geometry.bbox[0])
         anchors = []
+        bars = {}
         for index, pattern in enumerate(PAIR_ROWS):
             origin_y = draw.snap(self.y - geometry.bbox[1]) + index * step
             self.canvas.cell.insert(db.CellInstArray(
                 self.layout.cell(cell.name).cell_index(),
                 db.Trans(round(origin_x * 1000), round(origin_y * 1000))))
-            anchors += draw.wire_pair_row(self.canvas, geometry, origin_x, origin_y, pattern, gates, drains, tail)
+            placed = draw.wire_pair_row(self.canvas, geometry, origin_x, origin_y, pattern, gates, drains, tail)
+            anchors += placed
+            bars[index] = {anchor.net: anchor for anchor in placed}
         top_ring = draw.shift(ring, origin_x, origin_y)
         anchors.append(draw.ring_bar(self.canvas, top_ring, tail, *draw.bar_span(geometry, origin_x)))
         row.top = origin_y + geometry.bbox[3]
-        row.drops = draw.allocate_drops(anchors, "input pair")
-        self.right = max(self.right, left + geometry.width)
+
+        # the pair's drops stand in its middle, A's nets mirrored about it by B's like the switches
+        order = [gates["A"], drains["A"], tail, drains["B"], gates["B"]]
+        if {anchor.net for anchor in anchors} != set(order):
+            raise LayoutError("the input pair's gates, drains and tail are not five nets")
+        centre = origin_x + (geometry.bbox[0] + geometry.bbox[2]) / 2
+        row.drops = [(net, draw.snap(centre + (index - 2) * PITCH), [anchor.y for anchor in anchors if anchor.net == net])
+                     for index, net in enumerate(order)]
+
+        # The switch on A's gate stands left of the pair on the A bar of the lower row, the switch
+        # on B's gate right of it on the B bar of the upper row. The two bars lie alike about the
+        # middle of the pair, so the switches are mirror images with links of one length.
+        pair_box = (origin_x + geometry.bbox[0], origin_x + geometry.bbox[2])
+        for side, device in sides.items():
+            bar = bars[0][gates["A"]] if side == "A" else bars[len(PAIR_ROWS) - 1][gates["B"]]
+            inward = 1 if side == "A" else -1
+            edge = pair_box[0] if side == "A" else pair_box[1]
+            row.drops += self.place_reset(device, bar, edge, inward)
+        self.right = max(self.right, pair_box[1] + slot + CELL_GAP)
         self.finish_row(row)
+
+    def place_reset(self, device, bar, edge, inward):
+        geometry = self.geometries[self.cells[device.name].name]
+        strips = sorted(geometry.strips)
+        if len(strips) != 2:
+            raise LayoutError(f"reset switch {device.name} is drawn with {len(strips)} source and drain strips")
+        middle = (strips[0][1] + strips[0][3]) / 2
+        origin_x = draw.snap(edge - inward * CELL_GAP - (geometry.bbox[2] if inward > 0 else geometry.bbox[0]))
+        origin_y = draw.snap(bar.y - middle)
+        self.canvas.cell.insert(db.CellInstArray(
+            self.layout.cell(geometry.name).cell_index(),
+            db.Trans(round(origin_x * 1000), round(origin_y * 1000))))
+        span = draw.bar_span(geometry, origin_x)
+        bias = device.nets["b"]
+        ring = draw.ring_bar(self.canvas, draw.shift(geometry.ring_top, origin_x, origin_y), bias, *span)
+        gate = draw.gate_bars(self.canvas, geometry, origin_x, origin_y, device.nets["g"], span)[0]
+        inner, outer = (strips[1], strips[0]) if inward > 0 else (strips[0], strips[1])
+        level = origin_y + middle
+        centres = {}
+        for name, strip in (("inner", inner), ("outer", outer)):
+            centre = draw.strip_via(self.canvas, draw.shift(strip, origin_x, origin_y), level)
+            self.canvas.box("met2", centre - 0.185, level - 0.16, centre + 0.185, level + 0.16)
+            centres[name] = centre
+
+        # the sense link runs on metal 2 from the inner strip into the pair's gate bar
+        reach = edge + inward * 0.5
+        self.canvas.box("met2", min(centres["inner"], reach), bar.y - draw.BAR / 2,
+                        max(centres["inner"], reach), bar.y + draw.BAR / 2)
+        return [(bias, centres["outer"], [level, ring.y]),
+                (device.nets["g"], draw.snap(centres["outer"] - inward * PITCH), [gate.y])]
+
+
+def reset_sides(switches, gates):
+    sides = {}
+    for device in switches:
+        if device.kind != "pfet":
+            raise LayoutError(f"reset switch {device.name} is not a pfet")
+        ends = {device.nets["d"], device.nets["s"]}
+        found = [side for side, net in gates.items() if net in ends]
+        if len(found) != 1 or ends != {gates[found[0]], device.nets["b"]}:
+            raise LayoutError(f"reset switch {device.name} does not join one input of the pair to its body")
+        if found[0] in sides:
+            raise LayoutError(f"reset switches {sides[found[0]].name} and {device.name} share an input")
+        sides[found[0]] = device
+    return sides
 
 
 def spine_order(nets):
@@ -191,15 +412,30 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
     margin = 3.0
     rings = []
 
-    # clock generator and bridge drive chopper behind their own tap ring
-    clock = select(devices, CLOCK_BAND)
+    # clock generator and bridge drive chopper behind their own tap ring, the drive at the bottom
+    blocks = band_blocks(devices, CLOCK_BAND)
+    band = [device for block in blocks for gate in block for device in gate]
+    names = {device.name for device in band}
+    outside = {net for device in devices_list if device.name not in names for net in device.nets.values()}
+    outside |= set(ports) | set(SUPPLIES)
+    rows = split_band(blocks, widths, ROW_WIDTH)[::-1]
+    assigned, left_count, right_count = band_columns(rows, outside, widths)
+    rows_left = margin + max(left_count - 1, 0) * PITCH + (CELL_GAP if left_count else 0.0)
+    rows_right = rows_left + max(extent(items, widths) for items in rows)
+    columns = {}
+    for net, (side, index) in assigned.items():
+        x = rows_left - CELL_GAP - index * PITCH if side == "left" else rows_right + CELL_GAP + index * PITCH
+        columns[net] = Spine(net, draw.snap(x))
+    band_right = rows_right + CELL_GAP + max(right_count - 1, 0) * PITCH + margin
+    reach = {net: spine.x for net, spine in columns.items()}
+    reach.update({net: band_right + PITCH for net in outside})
     start = plan.y
     plan.y += margin
-    for items in split_rows(clock, widths, ROW_WIDTH):
-        plan.place_row("clock", items, margin)
-    rings.append(("p", "vss", 0.0, start, plan.right + margin - CELL_GAP, plan.y + margin - CELL_GAP))
+    for items in rows:
+        plan.place_band_row(items, rows_left, reach)
+    rings.append(("p", "vss", 0.0, start, band_right, plan.y + margin - CLOCK_ROW_GAP))
     plan.y += margin + 2.0
-    placed.update(device.name for device in clock)
+    placed.update(names)
 
     # resistors over the substrate
     resistors = select(devices, RESISTOR_ROW)
@@ -224,8 +460,10 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
     placed.update(device.name for device in pmos)
     plan.y += 3.0
 
-    # the pair sits at the right, next to the spines of its nets
-    plan.place_pair(devices, pair, plan.right - CELL_GAP - geometries[pair.name].width)
+    # the pair sits at the right, next to the spines of its nets, with a reset switch on either side
+    switches = select(devices, RESET_SWITCHES)
+    plan.place_pair(devices, pair, plan.right - CELL_GAP, switches)
+    placed.update(device.name for device in switches)
 
     missing = sorted(set(devices) - placed)
     if missing:
@@ -237,12 +475,15 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
         for net in row.spans:
             rows_of.setdefault(net, set()).add(id(row))
     spine_nets = {net for net, rows in rows_of.items() if len(rows) > 1} | set(ports)
-    spine_nets |= {ring[1] for ring in rings}
+    spine_nets = (spine_nets | {ring[1] for ring in rings}) - set(columns)
     left = max(plan.right, max(ring[4] for ring in rings)) + 3.0
     spines = {net: Spine(net, left + index * PITCH) for index, net in enumerate(spine_order(spine_nets))}
 
     for row in plan.rows:
-        draw.draw_tracks(canvas, row, spines)
+        draw.draw_tracks(canvas, row, spines | columns)
+    for column in columns.values():
+        canvas.box("met3", column.x - draw.DROP / 2, min(column.levels) - 0.3, column.x + draw.DROP / 2,
+                   max(column.levels) + 0.3)
 
     for kind, net, x0, y0, x1, y1 in rings:
         draw_region_ring(canvas, kind, net, x0, y0, x1, y1, spines[net])
