@@ -139,9 +139,57 @@ def pair_findings(layout, first="inp", second="inn"):
     return findings
 
 
+def reset_findings(layout, inputs=("inp", "inn"), bias="vcm"):
+    extractor, layers = extract(layout)
+    circuit = extractor.netlist().circuit_by_name(extractor.internal_layout().top_cell().name)
+    nets = {name: circuit.net_by_name(name) if circuit else None for name in inputs + (bias,)}
+    unnamed = [name for name, net in nets.items() if net is None]
+    if unnamed:
+        return [Finding("reset switches", False, f"no net labelled {' or '.join(unnamed)}")]
+
+    diffusion = region(layout, "diff") & region(layout, "psdm")
+    poly = region(layout, "poly")
+    wells = region(layout, "nwell")
+    pair = db.Region()
+    for name in inputs:
+        pair += gates_of(extractor, layers, name, diffusion)
+    if pair.is_empty():
+        return [Finding("reset switches", False, f"no gates found on {' and '.join(inputs)}")]
+    pair_wells = wells.interacting(pair)
+
+    # a switch is a gate with one side on an input and the other on the bias
+    sides = (diffusion - poly).merged()
+    on_net = {name: extractor.shapes_of_net(net, layers["sides"], True) for name, net in nets.items()}
+    switches = {name: [] for name in inputs}
+    for gate in (poly & diffusion).merged().each():
+        piece = db.Region(gate)
+        names = []
+        for side in sides.interacting(piece).each():
+            found = [name for name, shapes in on_net.items() if not shapes.interacting(db.Region(side)).is_empty()]
+            names.append(found[0] if len(found) == 1 else None)
+        for name in inputs:
+            if len(names) == 2 and set(names) == {name, bias}:
+                switches[name].append(piece)
+
+    problems = []
+    for name in inputs:
+        if not switches[name]:
+            problems.append(f"no switch from {name} to {bias}")
+        for piece in switches[name]:
+            well = wells.interacting(piece)
+            if well.is_empty():
+                problems.append(f"the switch from {name} to {bias} lies in no n-well")
+            elif not (well & pair_wells).is_empty():
+                problems.append(f"the switch from {name} to {bias} lies in the input pair's n-well")
+    if problems:
+        return [Finding("reset switches", False, ", ".join(problems))]
+    return [Finding("reset switches", True, f"a switch from each of {' and '.join(inputs)} to {bias}, "
+                                            "each in an n-well apart from the input pair's")]
+
+
 def check(path):
     layout = read(path)
-    return deep_well_findings(layout) + pair_findings(layout)
+    return deep_well_findings(layout) + pair_findings(layout) + reset_findings(layout)
 
 
 def resistor_heads(layout):
