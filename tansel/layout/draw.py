@@ -14,6 +14,7 @@ LAYERS = {
 }
 
 DROP = 0.4
+MET3_SHORTEST = 0.6
 PITCH = 0.75
 BAR = 0.4
 CELL_GAP = 2.1
@@ -369,7 +370,8 @@ def draw_drops(canvas, row):
         track = row.tracks[net]
         for level in levels:
             canvas.via2(position, level)
-        canvas.box("met3", position - DROP / 2, min(levels) - 0.2, position + DROP / 2, track + 0.2)
+        low, high = min(*levels, track) - 0.2, max(*levels, track) + 0.2
+        canvas.box("met3", position - DROP / 2, low, position + DROP / 2, max(high, low + MET3_SHORTEST))
         canvas.via3(position, track)
         low, high = spans.get(net, (position, position))
         spans[net] = (min(low, position), max(high, position))

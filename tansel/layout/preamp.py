@@ -282,9 +282,11 @@ class Floorplan:
             x += geometry.width
             previous, before = device, placed
         self.right = max(self.right, x + CELL_GAP)
-        channel_top = draw.pack_row(self.canvas, row, row.top + CELL_GAP / 2, reach=reach)
+
+        # the tracks run over the row's own devices, whose wiring stops at metal 2
+        channel_top = draw.pack_row(self.canvas, row, self.y - 0.4, reach=reach)
         self.rows.append(row)
-        self.y = channel_top + CLOCK_ROW_GAP
+        self.y = max(channel_top + CLOCK_ROW_GAP, row.top + CELL_GAP)
         return row
 
     def finish_row(self, row):
