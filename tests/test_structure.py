@@ -1,3 +1,8 @@
+import os
+import shutil
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -249,3 +254,19 @@ def test_garbled_layout_is_refused(tmp_path):
 def test_structure_of_another_block_is_refused(capsys):
     assert cli.main(["structure", "nokit_block"]) == 2
     assert "no layout structure check for block 'nokit_block'" in capsys.readouterr().err
+
+
+def test_reset_switch_removed_fault_fails_the_check(tmp_path):
+    # the fault's own patch, applied to a copy of the netlist and the layout code
+    for folder in ("tansel", "design"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "reset_switch_removed.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
+    environment = dict(os.environ, PYTHONPATH=str(tmp_path))
+    command = [sys.executable, "-m", "tansel.cli"]
+    subprocess.run(command + ["layout", "preamp"], cwd=tmp_path, env=environment, check=True, capture_output=True)
+    result = subprocess.run(command + ["structure", "preamp"], cwd=tmp_path, env=environment, capture_output=True,
+                            text=True)
+    assert result.returncode == 1
+    assert "FAIL reset switches: no switch from inn to vcm" in result.stdout.splitlines()
+    assert result.stdout.count("pass ") == 4
