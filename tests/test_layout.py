@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -283,3 +284,21 @@ def test_reset_switch_wells_and_clock_band(tmp_path):
     assert min(box.bottom for box in pair) > max(box.top for name, found in boxes.items()
                                                   if name != "pfet_w11p9_l1_nf18" and not name.startswith("pfet_w1_l0p5")
                                                   for box in found)
+
+
+def area_limit():
+    limits = tomllib.loads((ROOT / "signoff" / "preamp.limits.toml").read_text())
+    [row] = [row for row in limits["spec"] if row["name"] == "area"]
+    return row["max"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:preamp_area in signoff/pending: the block's bounding box is 43,118 um2 against the "
+                          "stretch row's 40,000 um2")
+def test_block_meets_the_area_row(tmp_path):
+    assert run_layout(tmp_path) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "preamp.gds"))
+    box = layout.top_cell().dbbox()
+    print(f"area_um2 = {box.width() * box.height():.0f}")
+    assert box.width() * box.height() <= area_limit()
