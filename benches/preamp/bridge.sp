@@ -3,7 +3,7 @@ preamp with a fixed capacitive bridge, clock running at 500 kHz
 * line and loses it to the other. Both run in one transient from one operating point, because
 * a second operating point after an alter of the bridge could settle on a false state.
 xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
-xone vdd 0 inp1 inn1 drvp1 drvn1 outp1 outn1 clk preamp
+xone vdd 0 inp1 inn1 common drvp1 drvn1 outp1 outn1 clk preamp
 vdd vdd 0 {vdd}
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 995n 2u)
 vcm common 0 1.3
