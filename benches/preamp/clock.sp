@@ -11,14 +11,12 @@ cnn drvn inn 120.3f
 cp outp 0 1p
 cn outn 0 1p
 
-* Find the operating point by ngspice's default search, Newton from the node sets and initial
-* conditions below with gmin and source stepping behind it. The pseudo-transient that the
-* held-clock benches use starts every node from 0 V and ignores .ic, and from there the counters
-* of two blocks in one deck came up in different states.
-
-* Start the reset counter at zero, so that its first reset falls at 64 us, after the run.
-.ic v(xdut.xcore.xclock.q0)=0 v(xdut.xcore.xclock.q1)=0 v(xdut.xcore.xclock.q2)=0 v(xdut.xcore.xclock.q3)=0 v(xdut.xcore.xclock.q4)=0 v(xdut.xcore.xclock.held0)=0
-.ic v(xdut.xcore.xclock.xbit1.held)=0 v(xdut.xcore.xclock.xbit2.held)=0 v(xdut.xcore.xclock.xbit3.held)=0 v(xdut.xcore.xclock.xbit4.held)=0 v(xdut.xcore.xclock.first)=0 v(xdut.xcore.xclock.second)=0
+* Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
+* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
+* some hundred volts across it, and settle on false operating points or stop on an overflow.
+* The counter's state is left as the pseudo-transient leaves it, because the reset gates only
+* the drive and never ph1 or ph2.
+.option noopiter gminsteps=0 srcsteps=0
 
 * Tighten the relative tolerance from 1e-3. With the default, the fingered schematic at ff_cold
 * took one step at a clock edge to a false state with the tail 0.6 V above vdd, held by the
