@@ -32,18 +32,23 @@ cn1 outn1 0 1p
 cp2 outp2 0 1p
 cn2 outn2 0 1p
 
-* The benches' pseudo-transient operating point starts every node from 0 V and ignores .ic, and
-* from there each counter comes up at zero, so every block resets from 64 to 66 us. The run
-* prints where the reset falls.
+* Start every counter in its last state, so that each block resets from 2 to 4 us and again
+* from 66 to 68 us. ngspice's pseudo-transient operating point ignores .ic, so this deck uses
+* the default search, as the transient benches do.
+.ic v(xdut.xcore.xclock.q0)={supply} v(xdut.xcore.xclock.q1)={supply} v(xdut.xcore.xclock.q2)={supply} v(xdut.xcore.xclock.q3)={supply} v(xdut.xcore.xclock.q4)={supply} v(xdut.xcore.xclock.held0)={supply}
+.ic v(xdut.xcore.xclock.xbit1.held)=0 v(xdut.xcore.xclock.xbit2.held)=0 v(xdut.xcore.xclock.xbit3.held)=0 v(xdut.xcore.xclock.xbit4.held)=0 v(xdut.xcore.xclock.first)=0 v(xdut.xcore.xclock.second)=0
+.ic v(xone.xcore.xclock.q0)={supply} v(xone.xcore.xclock.q1)={supply} v(xone.xcore.xclock.q2)={supply} v(xone.xcore.xclock.q3)={supply} v(xone.xcore.xclock.q4)={supply} v(xone.xcore.xclock.held0)={supply}
+.ic v(xone.xcore.xclock.xbit1.held)=0 v(xone.xcore.xclock.xbit2.held)=0 v(xone.xcore.xclock.xbit3.held)=0 v(xone.xcore.xclock.xbit4.held)=0 v(xone.xcore.xclock.first)=0 v(xone.xcore.xclock.second)=0
+.ic v(xgain.xcore.xclock.q0)={supply} v(xgain.xcore.xclock.q1)={supply} v(xgain.xcore.xclock.q2)={supply} v(xgain.xcore.xclock.q3)={supply} v(xgain.xcore.xclock.q4)={supply} v(xgain.xcore.xclock.held0)={supply}
+.ic v(xgain.xcore.xclock.xbit1.held)=0 v(xgain.xcore.xclock.xbit2.held)=0 v(xgain.xcore.xclock.xbit3.held)=0 v(xgain.xcore.xclock.xbit4.held)=0 v(xgain.xcore.xclock.first)=0 v(xgain.xcore.xclock.second)=0
 
-.option noopiter gminsteps=0 srcsteps=0
 .option reltol=1e-4
 .nodeset v(outp)={supply/2} v(outn)={supply/2} v(outp1)={supply/2} v(outn1)={supply/2}
 .nodeset v(outp2)={supply/2} v(outn2)={supply/2}
 .nodeset v(xdut.xcore.sbias)={supply} v(xone.xcore.sbias)={supply} v(xgain.xcore.sbias)={supply}
 .tran 10n 72u
 
-* The whole cycle runs from 6 to 70 us and holds the reset at 64 to 66 us. Between resets the
+* The whole cycle runs from 6 to 70 us and holds the reset at 66 to 68 us. Between resets the
 * average runs over the 25 periods from 10 to 60 us.
 .control
 set num_threads=1
