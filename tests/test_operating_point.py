@@ -1,22 +1,21 @@
 import re
 import sys
+import tomllib
 
 import pytest
 
 from conftest import CASES, ROOT
-from test_crossings import TAIL_HEADROOM_V
 
 sys.path.insert(0, str(ROOT / "studies"))
 
 import corner_sweep  # noqa: E402
 from tansel.size.preamp import target_gain  # noqa: E402
-from tansel.size.spec import load, read_limits  # noqa: E402
+from tansel.size.spec import read_limits  # noqa: E402
 from tansel.spice import SpiceError, run_deck  # noqa: E402
 
 RAIL_MARGIN_V = 0.1
 OUTPUT_MARGIN_V = 0.2
 GAIN_MARGIN_DB = 1.0
-SENSE_MARGIN_V = 0.1
 
 
 def run_case(folder, deck, process, temp, vdd):
@@ -68,16 +67,34 @@ def test_default_search_finds_the_physical_operating_point(tmp_path):
     assert abs(gain_db - gain_aimed) <= GAIN_MARGIN_DB
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:power_up_sense_nodes in signoff/pending: after the supply ramp the sense nodes sit "
-                          "near 2 V on their 1 Gohm at ss, -40 C, 3.0 V and cut the input pair off")
-def test_sense_nodes_start_at_their_bias_after_a_supply_ramp(tmp_path):
-    vdd = 3.0
-    log = run_case(tmp_path, "power_up.sp", "ss", -40, vdd)
-    found = figures(log, tmp_path, ["sense_cm_v", "tail_vsd_v", "output_cm_v"])
-    print(" ".join(f"{name} = {found[name]:.4g}" for name in ("sense_cm_v", "tail_vsd_v", "output_cm_v")))
+def startup_limit_us():
+    config = tomllib.loads((ROOT / "signoff" / "preamp.toml").read_text())
+    return next(row["max"] for row in config["spec"] if row["name"] == "start_us")
 
-    common_mode = load(ROOT / "specs" / "preamp.toml")["bench", "input_common_mode"]
-    assert abs(found["sense_cm_v"] - common_mode) <= SENSE_MARGIN_V
-    assert found["tail_vsd_v"] >= TAIL_HEADROOM_V
-    assert abs(found["output_cm_v"] - vdd / 2) <= OUTPUT_MARGIN_V
+
+def startup_settings():
+    deck = (ROOT / "benches" / "preamp" / "startup.sp").read_text()
+    common_mode = re.search(r"^\.param vcm=(\S+)$", deck, re.M)
+    band = re.search(r"abs\(v\(inp\) - vcm_v\) gt (\d+)m ", deck)
+    if not common_mode or not band:
+        raise SpiceError("the startup bench has no .param vcm line or no settling band")
+    return float(common_mode.group(1)), float(band.group(1)) / 1000
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:power_up_sense_nodes in signoff/pending: at ss, -40 C, 3.0 V the schematic's sense nodes "
+                          "end the 170 us run at 1.330 V, 30 mV above vcm, so start_us reads the run's length. The "
+                          "drive short leaves the drive lines floating while the reset pulls the sense nodes, and each "
+                          "reset gives back about 70% of their common-mode error")
+def test_sense_nodes_settle_at_vcm_after_a_supply_ramp(tmp_path):
+    common_mode, band = startup_settings()
+    case, errors, found = corner_sweep.run("startup", ("ss", -40, 3.0), tmp_path)
+    names = ("start_us", "inp_last_v", "inn_last_v")
+    missing = [name for name in names if name not in found]
+    if errors or missing:
+        raise SpiceError(f"the startup run has {errors} ngspice errors and lacks {missing}, see {tmp_path}")
+    print(" ".join(f"{name} = {found[name]:.4g}" for name in names))
+
+    assert found["start_us"] <= startup_limit_us()
+    assert abs(found["inp_last_v"] - common_mode) <= band
+    assert abs(found["inn_last_v"] - common_mode) <= band
