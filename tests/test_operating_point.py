@@ -50,12 +50,8 @@ def default_search(folder, process, temp, vdd):
     return nodes, gain_db
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:default_operating_point in signoff/pending: ngspice's default search settles the "
-                          "schematic at tt with the load degeneration nodes near 1e5 V and the outputs at vdd")
-def test_default_search_finds_the_physical_operating_point(tmp_path):
-    vdd = 3.3
-    nodes, gain_db = default_search(tmp_path, "tt", 27, vdd)
+def check_default_search(folder, process, temp, vdd):
+    nodes, gain_db = default_search(folder, process, temp, vdd)
     outside = {name: value for name, value in nodes.items()
                if not -RAIL_MARGIN_V <= value <= vdd + RAIL_MARGIN_V}
     outputs = {name: nodes[name] for name in ("outp", "outn")}
@@ -65,6 +61,17 @@ def test_default_search_finds_the_physical_operating_point(tmp_path):
     assert all(abs(value - vdd / 2) <= OUTPUT_MARGIN_V for value in outputs.values()), outputs
     gain_aimed = target_gain(read_limits(ROOT / "signoff" / "preamp.limits.toml"))
     assert abs(gain_db - gain_aimed) <= GAIN_MARGIN_DB
+
+
+def test_default_search_finds_the_physical_operating_point(tmp_path):
+    check_default_search(tmp_path, "tt", 27, 3.3)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:default_operating_point in signoff/pending: ngspice's default search settles the "
+                          "schematic at sf, 125 C, 3.6 V on a state with nodes beyond the rails")
+def test_default_search_finds_the_physical_operating_point_at_sf_hot(tmp_path):
+    check_default_search(tmp_path, "sf", 125, 3.6)
 
 
 def startup_limit_us():
