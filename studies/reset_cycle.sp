@@ -74,9 +74,7 @@ let reset_start_us = reset_start * 1e6
 let reset_end_us = reset_end * 1e6
 let common = (v(inp) + v(inn)) / 2
 meas tran sense_cm_v avg common from=10u to=60u
-meas tran driven_reset avg driven from=64.2u to=65.8u
-let driven_reset_mv = driven_reset * 1e3
 print sensitivity_between_mv_per_g sensitivity_cycle_mv_per_g sensitivity_loss_pct
-print gain_between gain_cycle gain_loss_pct reset_start_us reset_end_us sense_cm_v driven_reset_mv
+print gain_between gain_cycle gain_loss_pct reset_start_us reset_end_us sense_cm_v
 .endc
 .end
