@@ -21,17 +21,41 @@ cn outn 0 1p
 cp1 outp1 0 1p
 cn1 outn1 0 1p
 
-* Find the operating point by ngspice's default search, Newton from the node sets and initial
-* conditions below with gmin and source stepping behind it. The pseudo-transient that the
-* held-clock benches use starts every node from 0 V and ignores .ic, and from there the counters
-* of two blocks in one deck came up in different states.
+* Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
+* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
+* some hundred volts across it, and settle on false operating points or stop on an overflow.
+.option noopiter gminsteps=0 srcsteps=0
 
 * Start both reset counters in their last state, so that each block resets its sense nodes
 * from 2 to 4 us, before the windows, and next at 68 us (design review R24).
-.ic v(xdut.xcore.xclock.q0)={vdd} v(xdut.xcore.xclock.q1)={vdd} v(xdut.xcore.xclock.q2)={vdd} v(xdut.xcore.xclock.q3)={vdd} v(xdut.xcore.xclock.q4)={vdd} v(xdut.xcore.xclock.held0)={vdd}
-.ic v(xdut.xcore.xclock.xbit1.held)=0 v(xdut.xcore.xclock.xbit2.held)=0 v(xdut.xcore.xclock.xbit3.held)=0 v(xdut.xcore.xclock.xbit4.held)=0 v(xdut.xcore.xclock.first)=0 v(xdut.xcore.xclock.second)=0
-.ic v(xone.xcore.xclock.q0)={vdd} v(xone.xcore.xclock.q1)={vdd} v(xone.xcore.xclock.q2)={vdd} v(xone.xcore.xclock.q3)={vdd} v(xone.xcore.xclock.q4)={vdd} v(xone.xcore.xclock.held0)={vdd}
-.ic v(xone.xcore.xclock.xbit1.held)=0 v(xone.xcore.xclock.xbit2.held)=0 v(xone.xcore.xclock.xbit3.held)=0 v(xone.xcore.xclock.xbit4.held)=0 v(xone.xcore.xclock.first)=0 v(xone.xcore.xclock.second)=0
+* The pseudo-transient ignores .ic, so switches of the bench hold the counter's latches through
+* the operating point and let go at 50 ns.
+vcount count 0 pulse({vdd} 0 50n 1n 1n 1 1)
+.model counter sw vt={vdd/2} ron=10 roff=1e15
+sdutq0 xdut.xcore.xclock.q0 vdd count 0 counter
+sdutq1 xdut.xcore.xclock.q1 vdd count 0 counter
+sdutq2 xdut.xcore.xclock.q2 vdd count 0 counter
+sdutq3 xdut.xcore.xclock.q3 vdd count 0 counter
+sdutq4 xdut.xcore.xclock.q4 vdd count 0 counter
+sdutheld0 xdut.xcore.xclock.held0 vdd count 0 counter
+sdutbit1held xdut.xcore.xclock.xbit1.held 0 count 0 counter
+sdutbit2held xdut.xcore.xclock.xbit2.held 0 count 0 counter
+sdutbit3held xdut.xcore.xclock.xbit3.held 0 count 0 counter
+sdutbit4held xdut.xcore.xclock.xbit4.held 0 count 0 counter
+sdutfirst xdut.xcore.xclock.first 0 count 0 counter
+sdutsecond xdut.xcore.xclock.second 0 count 0 counter
+soneq0 xone.xcore.xclock.q0 vdd count 0 counter
+soneq1 xone.xcore.xclock.q1 vdd count 0 counter
+soneq2 xone.xcore.xclock.q2 vdd count 0 counter
+soneq3 xone.xcore.xclock.q3 vdd count 0 counter
+soneq4 xone.xcore.xclock.q4 vdd count 0 counter
+soneheld0 xone.xcore.xclock.held0 vdd count 0 counter
+sonebit1held xone.xcore.xclock.xbit1.held 0 count 0 counter
+sonebit2held xone.xcore.xclock.xbit2.held 0 count 0 counter
+sonebit3held xone.xcore.xclock.xbit3.held 0 count 0 counter
+sonebit4held xone.xcore.xclock.xbit4.held 0 count 0 counter
+sonefirst xone.xcore.xclock.first 0 count 0 counter
+sonesecond xone.xcore.xclock.second 0 count 0 counter
 
 * Tighten the relative tolerance from 1e-3. With the default, the fingered schematic at ff_cold
 * took one step at a clock edge to a false state with the tail 0.6 V above vdd, held by the

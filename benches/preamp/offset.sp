@@ -16,15 +16,29 @@ bin inndc 0 v = 1.3 - 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
 vip inp inpdc dc 0 ac 0.5
 vin inn inndc dc 0 ac -0.5
 
-* Find the operating point by ngspice's default search, Newton from the node sets and initial
-* conditions below with gmin and source stepping behind it. The pseudo-transient that the
-* held-clock benches use starts every node from 0 V and ignores .ic, and from there the counters
-* of two blocks in one deck came up in different states.
+* Find the operating point by ngspice's pseudo-transient alone. Newton, gmin and source
+* stepping can step past the range of the kit's res_xhigh_po, whose resistance turns negative
+* some hundred volts across it, and settle on false operating points or stop on an overflow.
+.option noopiter gminsteps=0 srcsteps=0
 
 * Start the reset counter at zero, so that its first reset falls at 64 us, after the windows
 * (design review R24).
-.ic v(xdut.xcore.xclock.q0)=0 v(xdut.xcore.xclock.q1)=0 v(xdut.xcore.xclock.q2)=0 v(xdut.xcore.xclock.q3)=0 v(xdut.xcore.xclock.q4)=0 v(xdut.xcore.xclock.held0)=0
-.ic v(xdut.xcore.xclock.xbit1.held)=0 v(xdut.xcore.xclock.xbit2.held)=0 v(xdut.xcore.xclock.xbit3.held)=0 v(xdut.xcore.xclock.xbit4.held)=0 v(xdut.xcore.xclock.first)=0 v(xdut.xcore.xclock.second)=0
+* The pseudo-transient ignores .ic, so switches of the bench hold the counter's latches through
+* the operating point and let go at 50 ns.
+vcount count 0 pulse({vdd} 0 50n 1n 1n 1 1)
+.model counter sw vt={vdd/2} ron=10 roff=1e15
+sdutq0 xdut.xcore.xclock.q0 0 count 0 counter
+sdutq1 xdut.xcore.xclock.q1 0 count 0 counter
+sdutq2 xdut.xcore.xclock.q2 0 count 0 counter
+sdutq3 xdut.xcore.xclock.q3 0 count 0 counter
+sdutq4 xdut.xcore.xclock.q4 0 count 0 counter
+sdutheld0 xdut.xcore.xclock.held0 0 count 0 counter
+sdutbit1held xdut.xcore.xclock.xbit1.held 0 count 0 counter
+sdutbit2held xdut.xcore.xclock.xbit2.held 0 count 0 counter
+sdutbit3held xdut.xcore.xclock.xbit3.held 0 count 0 counter
+sdutbit4held xdut.xcore.xclock.xbit4.held 0 count 0 counter
+sdutfirst xdut.xcore.xclock.first 0 count 0 counter
+sdutsecond xdut.xcore.xclock.second 0 count 0 counter
 
 * Tighten the relative tolerance from 1e-3, as the other transient benches do. At 1e-3 the
 * bridge bench took a step at a clock edge to a false state under signoff's HSPICE mode.

@@ -9,14 +9,21 @@ xcore vdd vss inp inn vcm drvp drvn outp outn clk mirror mirror preamp_core
 xclock clk ph1 ph1b ph2 ph2b drive1 drive1b drive2 drive2b reset resetb vdd vss clockgen
 
 * bridge drive chopper
-xdpu drvp drive1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xdpd drvp drive2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-xdnu drvn drive2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xdnd drvn drive1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xdpu switchp drive1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xdpd switchp drive2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xdnu switchn drive2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xdnd switchn drive1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 
-* drive lines shorted at vdd/2 while the sense nodes are reset
+* Slow the drive edges with a resistor in each line, so that a skew between the pull-up and the
+* pull-down cannot kick the sense nodes' common mode up and open the reset switches' drain diodes.
+xrdrivep drvp switchp vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
+xrdriven drvn switchn vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
+
+* drive lines shorted and held at the divider's vdd/2 while the sense nodes are reset
 xshortn drvp reset drvn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xshortp drvp resetb drvn vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+xparkn drvn reset ref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xparkp drvn resetb ref vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 
 * reset of the sense nodes to vcm, each switch in an n-well of its own at vcm
 xresetp inp resetb vcm vcm sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5

@@ -12,8 +12,8 @@ PAIR_ROWS = ("ABBA", "BAAB")
 
 # floorplan, bottom to top; devices not named here are refused
 CLOCK_BAND = ("xclock.xbit1.", "xclock.xbit2.", "xclock.xbit3.", "xclock.xbit4.", "xclock.xlow.", "xclock.xhigh.",
-              "xclock.xfull.", "xclock.", "xdpd", "xdnd", "xshortn", "xshortp", "xdpu", "xdnu")
-RESISTOR_ROW = ("xrb", "xrr", "xrdh", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp", "xrsp")
+              "xclock.xfull.", "xclock.", "xdpd", "xdnd", "xshortn", "xshortp", "xparkn", "xparkp", "xdpu", "xdnu")
+RESISTOR_ROW = ("xrdrivep", "xrdriven", "xrb", "xrr", "xrdh", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp", "xrsp")
 NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss",
             "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp", "xcref")
 PMOS_ROW = ("xsp", "xpd", "xpr", "xpa", "xpb", "xo1p", "xo3p", "xt", "xo2p", "xo4p", "xct", "xcs", "xcr")
@@ -33,7 +33,7 @@ CLOCK_ROW_GAP = 0.6
 # couplings into an and ap match.
 SENSITIVE = ("an", "inp", "tail", "inn", "ap")
 OUTPUTS = ("outp", "outn")
-CLOCKS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "drvp", "drvn", "reset", "resetb")
+CLOCKS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "drvp", "drvn", "switchp", "switchn", "reset", "resetb")
 SUPPLIES = ("vdd", "vss")
 
 

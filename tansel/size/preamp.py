@@ -186,20 +186,29 @@ def build(context, reference, corner="tt", slow="ss_hot"):
     chopper_group = Group(["output chopper, nfets at L = 1 um or more so that .noise stays finite"], [])
     drive = spec["drive_switch", "length"]
     rule = "sized by rule for the bridge drive's settling"
+    slew = spec["drive_switch", "slew_resistance"]
     design.groups = [
         Group(["bridge drive chopper"], [
-            Mos("xdpu", "pfet", ("drvp", "drive1b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1, RULE,
-                rule),
-            Mos("xdpd", "nfet", ("drvp", "drive2", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE,
-                rule),
-            Mos("xdnu", "pfet", ("drvn", "drive2b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1, RULE,
-                rule),
-            Mos("xdnd", "nfet", ("drvn", "drive1", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1, RULE,
-                rule)]),
-        Group(["drive lines shorted at vdd/2 while the sense nodes are reset"], [
+            Mos("xdpu", "pfet", ("switchp", "drive1b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1,
+                RULE, rule),
+            Mos("xdpd", "nfet", ("switchp", "drive2", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1,
+                RULE, rule),
+            Mos("xdnu", "pfet", ("switchn", "drive2b", "vdd", "vdd"), spec["drive_switch", "pfet_width"], drive, 1,
+                RULE, rule),
+            Mos("xdnd", "nfet", ("switchn", "drive1", "vss", "vss"), spec["drive_switch", "nfet_width"], drive, 1,
+                RULE, rule)]),
+        Group(["Slow the drive edges with a resistor in each line, so that a skew between the pull-up and the",
+               "pull-down cannot kick the sense nodes' common mode up and open the reset switches' drain diodes."], [
+            resistor_for(lines, "xrdrivep", "0p35", ("drvp", "switchp", "vss"), slew, "by rule"),
+            resistor_for(lines, "xrdriven", "0p35", ("drvn", "switchn", "vss"), slew, "by rule")]),
+        Group(["drive lines shorted and held at the divider's vdd/2 while the sense nodes are reset"], [
             Mos("xshortn", "nfet", ("drvp", "reset", "drvn", "vss"), spec["drive_short", "nfet_width"],
                 spec["drive_short", "length"], 1, OFF, "by rule, closed only during the reset"),
             Mos("xshortp", "pfet", ("drvp", "resetb", "drvn", "vdd"), spec["drive_short", "pfet_width"],
+                spec["drive_short", "length"], 1, OFF, "by rule, closed only during the reset"),
+            Mos("xparkn", "nfet", ("drvn", "reset", "ref", "vss"), spec["drive_short", "nfet_width"],
+                spec["drive_short", "length"], 1, OFF, "by rule, closed only during the reset"),
+            Mos("xparkp", "pfet", ("drvn", "resetb", "ref", "vdd"), spec["drive_short", "pfet_width"],
                 spec["drive_short", "length"], 1, OFF, "by rule, closed only during the reset")]),
         Group(["reset of the sense nodes to vcm, each switch in an n-well of its own at vcm"], reset_switches(spec)),
         Group(["constant-gm bias, xpa a replica of the input pair",

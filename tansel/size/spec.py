@@ -71,9 +71,10 @@ KEYS = {
         "nfet_width": Key("um", 0.42, 20, "pull-down width, sized by rule"),
         "pfet_width": Key("um", 0.42, 40, "pull-up width, sized by rule"),
         "length": Key("um", 0.5, 4, "L of the four drive switches"),
+        "slew_resistance": Key("ohm", 1e3, 1e6, "res_xhigh_po_0p35 between each drive line and its switches, by rule"),
     },
     "drive_short": {
-        "nfet_width": Key("um", 0.42, 20, "width of the nfet that shorts drvp to drvn during the reset, by rule"),
+        "nfet_width": Key("um", 0.42, 20, "width of the nfets that short drvp to drvn and hold drvn at ref during the reset, by rule"),
         "pfet_width": Key("um", 0.42, 40, "width of its pfet, by rule"),
         "length": Key("um", 0.5, 4, "L of both"),
     },
