@@ -33,14 +33,47 @@ cp2 outp2 0 1p
 cn2 outn2 0 1p
 
 * Start every counter in its last state, so that each block resets from 2 to 4 us and again
-* from 66 to 68 us. ngspice's pseudo-transient operating point ignores .ic, so this deck uses
-* the default search, as the transient benches do.
-.ic v(xdut.xcore.xclock.q0)={supply} v(xdut.xcore.xclock.q1)={supply} v(xdut.xcore.xclock.q2)={supply} v(xdut.xcore.xclock.q3)={supply} v(xdut.xcore.xclock.q4)={supply} v(xdut.xcore.xclock.held0)={supply}
-.ic v(xdut.xcore.xclock.xbit1.held)=0 v(xdut.xcore.xclock.xbit2.held)=0 v(xdut.xcore.xclock.xbit3.held)=0 v(xdut.xcore.xclock.xbit4.held)=0 v(xdut.xcore.xclock.first)=0 v(xdut.xcore.xclock.second)=0
-.ic v(xone.xcore.xclock.q0)={supply} v(xone.xcore.xclock.q1)={supply} v(xone.xcore.xclock.q2)={supply} v(xone.xcore.xclock.q3)={supply} v(xone.xcore.xclock.q4)={supply} v(xone.xcore.xclock.held0)={supply}
-.ic v(xone.xcore.xclock.xbit1.held)=0 v(xone.xcore.xclock.xbit2.held)=0 v(xone.xcore.xclock.xbit3.held)=0 v(xone.xcore.xclock.xbit4.held)=0 v(xone.xcore.xclock.first)=0 v(xone.xcore.xclock.second)=0
-.ic v(xgain.xcore.xclock.q0)={supply} v(xgain.xcore.xclock.q1)={supply} v(xgain.xcore.xclock.q2)={supply} v(xgain.xcore.xclock.q3)={supply} v(xgain.xcore.xclock.q4)={supply} v(xgain.xcore.xclock.held0)={supply}
-.ic v(xgain.xcore.xclock.xbit1.held)=0 v(xgain.xcore.xclock.xbit2.held)=0 v(xgain.xcore.xclock.xbit3.held)=0 v(xgain.xcore.xclock.xbit4.held)=0 v(xgain.xcore.xclock.first)=0 v(xgain.xcore.xclock.second)=0
+* from 66 to 68 us. The pseudo-transient operating point ignores .ic, so switches hold the
+* counters' latches through it and let go at 50 ns, as in the transient benches.
+.option noopiter gminsteps=0 srcsteps=0
+vcount count 0 pulse({supply} 0 50n 1n 1n 1 1)
+.model counter sw vt={supply/2} ron=10 roff=1e15
+sdutq0 xdut.xcore.xclock.q0 vdd count 0 counter
+sdutq1 xdut.xcore.xclock.q1 vdd count 0 counter
+sdutq2 xdut.xcore.xclock.q2 vdd count 0 counter
+sdutq3 xdut.xcore.xclock.q3 vdd count 0 counter
+sdutq4 xdut.xcore.xclock.q4 vdd count 0 counter
+sdutheld0 xdut.xcore.xclock.held0 vdd count 0 counter
+sdutbit1held xdut.xcore.xclock.xbit1.held 0 count 0 counter
+sdutbit2held xdut.xcore.xclock.xbit2.held 0 count 0 counter
+sdutbit3held xdut.xcore.xclock.xbit3.held 0 count 0 counter
+sdutbit4held xdut.xcore.xclock.xbit4.held 0 count 0 counter
+sdutfirst xdut.xcore.xclock.first 0 count 0 counter
+sdutsecond xdut.xcore.xclock.second 0 count 0 counter
+soneq0 xone.xcore.xclock.q0 vdd count 0 counter
+soneq1 xone.xcore.xclock.q1 vdd count 0 counter
+soneq2 xone.xcore.xclock.q2 vdd count 0 counter
+soneq3 xone.xcore.xclock.q3 vdd count 0 counter
+soneq4 xone.xcore.xclock.q4 vdd count 0 counter
+soneheld0 xone.xcore.xclock.held0 vdd count 0 counter
+sonebit1held xone.xcore.xclock.xbit1.held 0 count 0 counter
+sonebit2held xone.xcore.xclock.xbit2.held 0 count 0 counter
+sonebit3held xone.xcore.xclock.xbit3.held 0 count 0 counter
+sonebit4held xone.xcore.xclock.xbit4.held 0 count 0 counter
+sonefirst xone.xcore.xclock.first 0 count 0 counter
+sonesecond xone.xcore.xclock.second 0 count 0 counter
+sgainq0 xgain.xcore.xclock.q0 vdd count 0 counter
+sgainq1 xgain.xcore.xclock.q1 vdd count 0 counter
+sgainq2 xgain.xcore.xclock.q2 vdd count 0 counter
+sgainq3 xgain.xcore.xclock.q3 vdd count 0 counter
+sgainq4 xgain.xcore.xclock.q4 vdd count 0 counter
+sgainheld0 xgain.xcore.xclock.held0 vdd count 0 counter
+sgainbit1held xgain.xcore.xclock.xbit1.held 0 count 0 counter
+sgainbit2held xgain.xcore.xclock.xbit2.held 0 count 0 counter
+sgainbit3held xgain.xcore.xclock.xbit3.held 0 count 0 counter
+sgainbit4held xgain.xcore.xclock.xbit4.held 0 count 0 counter
+sgainfirst xgain.xcore.xclock.first 0 count 0 counter
+sgainsecond xgain.xcore.xclock.second 0 count 0 counter
 
 .option reltol=1e-4
 .nodeset v(outp)={supply/2} v(outn)={supply/2} v(outp1)={supply/2} v(outn1)={supply/2}

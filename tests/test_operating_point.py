@@ -88,11 +88,6 @@ def startup_settings():
     return float(common_mode.group(1)), float(band.group(1)) / 1000
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:power_up_sense_nodes in signoff/pending: at ss, -40 C, 3.0 V the schematic's sense nodes "
-                          "end the 170 us run at 1.330 V, 30 mV above vcm, so start_us reads the run's length. The "
-                          "drive short leaves the drive lines floating while the reset pulls the sense nodes, and each "
-                          "reset gives back about 70% of their common-mode error")
 def test_sense_nodes_settle_at_vcm_after_a_supply_ramp(tmp_path):
     common_mode, band = startup_settings()
     case, errors, found = corner_sweep.run("startup", ("ss", -40, 3.0), tmp_path)
