@@ -67,11 +67,15 @@ def test_default_search_finds_the_physical_operating_point(tmp_path):
     check_default_search(tmp_path, "tt", 27, 3.3)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:default_operating_point in signoff/pending: ngspice's default search settles the "
-                          "schematic at sf, 125 C, 3.6 V on a state with nodes beyond the rails")
 def test_default_search_finds_the_physical_operating_point_at_sf_hot(tmp_path):
     check_default_search(tmp_path, "sf", 125, 3.6)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:default_operating_point in signoff/pending: ngspice's default search settles the "
+                          "schematic at ff, 27 C, 3.3 V on a state with nodes beyond the rails")
+def test_default_search_finds_the_physical_operating_point_at_ff(tmp_path):
+    check_default_search(tmp_path, "ff", 27, 3.3)
 
 
 def startup_limit_us():

@@ -8,9 +8,9 @@ cdn drvn 0 240.6f
 cp outp 0 1p
 cn outn 0 1p
 
-* inputs at the common mode until 16 us, then each follows the block's own drive by half of
+* inputs at the common mode until 8 us, then each follows the block's own drive by half of
 * delta = 1 mV, as a bridge's sense node would, so that the second half gives the chopped gain
-vtest test 0 pulse(0 1 16u 10n 10n 1 1)
+vtest test 0 pulse(0 1 8u 10n 10n 1 1)
 bip inpdc 0 v = 1.3 + 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
 bin inndc 0 v = 1.3 - 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
 vip inp inpdc dc 0 ac 0.5
@@ -47,16 +47,16 @@ sdutsecond xdut.xcore.xclock.second 0 count 0 counter
 * Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
 * once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
-.tran 10n 28u
+.tran 10n 14u
 
-* Average over five whole chop periods each, from 6 us and from 2 us after the test input
-* starts. The sense-node hold of the bridge bench is not needed here, because the inputs come
-* from sources.
+* Average over three whole chop periods from 2 us and over two from 2 us after the test input
+* starts. Against windows of five periods each from 6 and 18 us in a 28 us run, residue_uv moved
+* by 0.04 uV and gain_chopped by 1e-5 at two samples after extraction, and the run took 36% less.
 .control
 run
 let difference = v(outp) - v(outn)
-meas tran residue avg difference from=6u to=16u
-meas tran driven avg difference from=18u to=28u
+meas tran residue avg difference from=2u to=8u
+meas tran driven avg difference from=10u to=14u
 let residue_uv = residue * 1e6
 let gain_chopped = (driven - residue) / 1m
 
