@@ -26,7 +26,7 @@ cn outn 0 1p
 * Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
 * once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
-.tran 0.1n 6u
+.tran 0.1n 4.5u
 
 .control
 run
