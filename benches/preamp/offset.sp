@@ -51,7 +51,8 @@ sdutsecond xdut.xcore.xclock.second 0 count 0 counter
 
 * Average over three whole chop periods from 2 us and over two from 2 us after the test input
 * starts. Against windows of five periods each from 6 and 18 us in a 28 us run, residue_uv moved
-* by 0.04 uV and gain_chopped by 1e-5 at two samples after extraction, and the run took 36% less.
+* by at most 0.14 uV and gain_chopped by at most 0.0004 over the 40 samples at tt after
+* extraction, and a run took about a third less.
 .control
 run
 let difference = v(outp) - v(outn)
@@ -60,11 +61,10 @@ meas tran driven avg difference from=10u to=14u
 let residue_uv = residue * 1e6
 let gain_chopped = (driven - residue) / 1m
 
-* Take the averaging resolution at the output as 0.1 uV. Between this deck and a copy at
-* .tran 2n 28u, both run by signoff sim on the 40 samples at tt after extraction, residue_uv
-* changed by at most 0.096 uV (sample 24, studies/mismatch_summary.py --against). A tighter
-* reltol of 1e-5 changed nothing at 2 ns.
-let resolution_uv = 0.1
+* Take the averaging resolution at the output as 0.15 uV. Between this deck and a copy at
+* .tran 2n 14u, both run by signoff sim on the 40 samples at tt after extraction, residue_uv
+* changed by at most 0.133 uV (sample 15, studies/mismatch_summary.py --against).
+let resolution_uv = 0.15
 print residue_uv gain_chopped resolution_uv
 
 * The operating point and ac analysis below see the clock at its initial level, so they give
