@@ -80,7 +80,7 @@ def test_currents_print_every_device(tmp_path):
     result = currents(fake_ngspice(tmp_path / "bin", body))
     assert result.returncode == 0, result.stderr
     rows = {line.split()[0]: line for line in result.stdout.splitlines()[1:]}
-    assert len(rows) == 39
+    assert len(rows) == 41
     assert rows["xm1"].split()[-4:] == ["1.50", "1.50", "1.5", "1.5"]
 
 
