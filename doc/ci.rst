@@ -15,76 +15,74 @@ samples at tt, and then runs each planted fault, which is most of its time.
 Step times
 ----------
 
-The times below come from three runs of .ci/run on 2026-12-23, each on a fresh
-clone with an empty HOME on a machine with 8 cores. The first ran on all 8
-cores at commit beb51d8, before the trim DAC had a step. The second ran at
-commit 78a111a, which changes only comments of the psrr and cmrr benches, and
-the third at commit f11e04e, with the trim DAC sized, drawn and signed off on
-its layout. The second and third ran under ``taskset -c 0,1``, so that every
-process shared two cores. All three ended in SIGNOFF PASS for each block run
-and with pytest green. Other simulations ran on the machine during the first
-two runs, during the second mostly pinned to the other six cores, so those
-columns may read a little long.
+The times below come from two runs of .ci/run, each on a fresh clone with an
+empty HOME on a machine with 8 cores, and both ended in SIGNOFF PASS for each
+block and with pytest green. The first ran at commit af29ba9 under ``taskset -c
+0,1``, so that every process shared two cores, while sweeps of the startup
+bench ran on the other six. The second ran at commit c7d0af0, which changes
+only the preamp document, on all 8 cores with nothing else running.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8 cores, beb51d8
-     - 2 cores, 78a111a
-     - 2 cores, f11e04e
+     - 8 cores, c7d0af0
+     - 2 cores, af29ba9
    * - install
-     - 4 s
-     - 4 s
-     - 5 s
+     - 6 s
+     - 7 s
    * - lut
-     - 15 s
-     - 43 s
-     - 47 s
+     - 18 s
+     - 60 s
    * - size
-     - 9 s
-     - 9 s
-     - 64 s
+     - 65 s
+     - 71 s
    * - layout
-     - 1 s
-     - 2 s
-     - 3 s
+     - 4 s
+     - 4 s
    * - signoff preamp
-     - 843 s
-     - 1357 s
-     - 1404 s
+     - 1649 s
+     - 2970 s
    * - trimdac
-     - no step
-     - no step
-     - 992 s
+     - 329 s
+     - 1492 s
    * - pytest
-     - 73 s
-     - 74 s
-     - 130 s
+     - 254 s
+     - 307 s
    * - whole run
-     - 945 s
-     - 1489 s
-     - 2645 s
+     - 2325 s
+     - 4911 s
 
-On all cores the preamp's sign-off step spent 190 s on the spec rows and 653 s
-on the faults, and on two cores 677 s and 680 s. signoff runs the faults side
-by side with one core each, so the chopper_phases_swapped fault, which repeats
-the offset bench's 40 transients one after another at about 17 s each, sets
-the length of the preamp's fault stage. The offset bench was cut from 54 us at
-a 2 ns step to 28 us at a 10 ns step for this reason, and it still runs all 40
-samples (see the preamp document, Mismatch benches).
+On all cores the run takes 39 minutes. The preamp's sign-off step spent 638 s
+on the spec rows and 1010 s on the faults. The faults stage is about as long
+as on two cores, because the chopper_phases_swapped fault repeats the offset
+bench's 40 transients two at a time and sets its length. The trim DAC's step
+spent 114 s on its linearity runs and 215 s on its faults.
 
-The trim DAC's step spent 338 s on its 120 linearity runs and 654 s on its two
-faults on two cores, where tap_pair_swapped repeats the 120 runs. On all cores,
-``signoff run signoff/trimdac.toml`` in the working tree at commit db97408,
-which holds the same configuration, took 286 s, 103 s of them on the spec rows
-and 182 s on the faults. The size step grew by the trim DAC's sizing and check
-run, and the pytest step by its tests. The two-core run took 44 minutes, under
-the 50 at which transients would have to be shortened, so none was.
+On two cores the run takes 82 minutes, over the 60 that CI allows. The
+preamp's sign-off step is the longest. It spent 1842 s on the spec rows and
+1127 s on the faults, which signoff runs side by side. The spec rows' runs
+add up to 3511 s of run time, most of it in the offset bench's 40 transients
+(1082 s) and the startup, bridge and clock transients at three corners (801,
+588 and 504 s). The faults stage is as long as the chopper_phases_swapped
+fault, which repeats the 40 offset transients (1099 s), beside
+reset_switch_removed, which repeats the startup bench (749 s). The trim DAC's
+step spent 596 s on its 120 linearity runs and 896 s on its two faults.
+
+Every transient of the preamp simulates the clock band's 218 transistors,
+which made each about three times as long as before the sense bias (17 s for
+an offset sample then, 35 to 60 s for the 28 us bench with the sense bias and
+other runs beside it). The offset bench was therefore cut from 28 to 14 us and
+the clock bench from 6 to 4.5 us, with all 40 samples kept (see the preamp
+document, Mismatch benches). Without fewer samples, the two-core run would
+shorten most where the clock bench takes its 0.1 ns step over the whole run,
+and where the startup bench runs its 170 us, which the start_us row's
+definition fixes. A counter of fewer transistors would shorten every
+transient. None of these was tried.
 
 The pytest step is mostly the second-source checks of doc/lut.rst, each of
-which loads the model library in a fresh ngspice run, and the sizing tests,
-several of which run the sizing into a scratch folder. The size step is the
-sizing of both blocks and their check runs at tt. The prediction test reads
-the netlist that it writes, and tests/test_size.py compares that netlist with
-the committed one.
+which loads the model library in a fresh ngspice run, the sizing tests,
+several of which run the sizing into a scratch folder, and the startup bench at
+ss, -40 C and 3.0 V on the schematic. The size step is the sizing of both
+blocks and their check runs at tt. The prediction test reads the netlist that
+it writes, and tests/test_size.py compares that netlist with the committed one.
