@@ -74,9 +74,9 @@ KEYS = {
         "slew_resistance": Key("ohm", 1e3, 1e6, "res_xhigh_po_0p35 between each drive line and its switches, by rule"),
     },
     "drive_short": {
-        "nfet_width": Key("um", 0.42, 20, "width of the nfets that short drvp to drvn and hold drvn at ref during the reset, by rule"),
-        "pfet_width": Key("um", 0.42, 40, "width of its pfet, by rule"),
-        "length": Key("um", 0.5, 4, "L of both"),
+        "nfet_width": Key("um", 0.42, 20, "width of the nfets of the drive short and of the hold at ref, by rule"),
+        "pfet_width": Key("um", 0.42, 40, "width of their pfets, by rule"),
+        "length": Key("um", 0.5, 4, "L of all four"),
     },
     "reset_switch": {
         "width": Key("um", 0.42, 10, "width of each pfet that resets a sense node to vcm, by rule"),
