@@ -78,7 +78,8 @@ sgainsecond xgain.xcore.xclock.second 0 count 0 counter
 .option reltol=1e-4
 .nodeset v(outp)={supply/2} v(outn)={supply/2} v(outp1)={supply/2} v(outn1)={supply/2}
 .nodeset v(outp2)={supply/2} v(outn2)={supply/2}
-.nodeset v(xdut.xcore.sbias)={supply} v(xone.xcore.sbias)={supply} v(xgain.xcore.sbias)={supply}
+.nodeset v(xdut.xcore.sbias)={supply-0.1} v(xone.xcore.sbias)={supply-0.1} v(xgain.xcore.sbias)={supply-0.1}
+.nodeset v(xdut.xcore.cm)={supply/2} v(xone.xcore.cm)={supply/2} v(xgain.xcore.cm)={supply/2}
 .tran 10n 72u
 
 * The whole cycle runs from 6 to 70 us and holds the reset at 66 to 68 us. Between resets the

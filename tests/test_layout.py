@@ -177,7 +177,7 @@ def test_preamp_netlist_flattens():
 
 def test_cells_keep_the_netlist_fingers():
     devices = {device.name: device for device in real_devices()}
-    assert devices["xt"].fingers == 16 and devices["xt"].w > 4
+    assert devices["xt"].fingers == 24 and devices["xt"].w > 4
     for device in devices.values():
         if device.kind != "res":
             cell = generators.mos_cell(device.kind, device.w, device.l, device.fingers)
@@ -293,7 +293,7 @@ def area_limit():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:preamp_area in signoff/pending: the block's bounding box is 44,035 um2 against the "
+                   reason="miss:preamp_area in signoff/pending: the block's bounding box is 56,754 um2 against the "
                           "stretch row's 40,000 um2")
 def test_block_meets_the_area_row(tmp_path):
     assert run_layout(tmp_path) == 0

@@ -104,3 +104,31 @@ def test_unreadable_or_missing_sweep_fails(tmp_path):
         read_taps(path, 2)
     with pytest.raises(TanselError, match="no tap file"):
         read_taps(tmp_path / "none.txt", 64)
+
+
+@pytest.mark.parametrize("column", [0, 2], ids=["first", "second"])
+@pytest.mark.parametrize("factor, passes", [(0.9, True), (1.1, False)])
+def test_code_columns_agree_within_a_millionth(tmp_path, column, factor, passes):
+    # one code column of code 5 off the other by 0.9 or 1.1 times 1e-6, in either column
+    rows = [[code, 1.5 + code * 1e-3, code, 1.6 + code * 1e-3] for code in range(64)]
+    rows[5][column] += factor * 1e-6
+    path = write_sweep(tmp_path / "taps.txt", rows)
+    if passes:
+        assert read_taps(path, 64)[1][5] == pytest.approx(1.605)
+    else:
+        with pytest.raises(TanselError, match="code columns disagree"):
+            read_taps(path, 64)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, passes", [(0.9, True), (1.1, False)])
+def test_sweep_codes_within_a_thousandth(tmp_path, sign, factor, passes):
+    # both code columns of code 30 off the code by 0.9 or 1.1 times 1e-3, up or down
+    rows = [[code, 1.5 + code * 1e-3, code, 1.6 + code * 1e-3] for code in range(64)]
+    rows[30][0] = rows[30][2] = 30 + sign * factor * 1e-3
+    path = write_sweep(tmp_path / "taps.txt", rows)
+    if passes:
+        assert read_taps(path, 64)[0][30] == pytest.approx(1.53)
+    else:
+        with pytest.raises(TanselError, match="does not run through the codes"):
+            read_taps(path, 64)

@@ -1,19 +1,22 @@
 import math
 import statistics
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from tansel.size.check import parse_figure
-from tansel.spice import corner_header, read_corners, run_deck
+from conftest import ROOT
 
-from conftest import CASES, ROOT
+sys.path.insert(0, str(ROOT / "studies"))
+
+from mismatch_scaling import FORMS, sample_deck  # noqa: E402
+from tansel.size.check import parse_figure  # noqa: E402
+from tansel.spice import run_deck  # noqa: E402
 
 SEEDS = range(1, 31)
 SPREAD_RATIO = 1.2
 MEAN_DIFFERENCE_V = 1e-3
 PROCESSES = 3
-FORMS = {"m=16 mult=16": "mult.sp", "sixteen instances": "fingers.sp", "m=16 alone": "m_alone.sp"}
 
 
 def forms_agree(first, second):
@@ -26,14 +29,6 @@ def forms_agree(first, second):
         return False
     return (max(first_spread, second_spread) <= SPREAD_RATIO * min(first_spread, second_spread)
             and abs(first_mean - second_mean) <= MEAN_DIFFERENCE_V)
-
-
-def sample_deck(deck, seed):
-    corner = read_corners(ROOT / "signoff" / "preamp.limits.toml")["tt"]
-    title, body = (CASES / "mismatch" / deck).read_text().split("\n", 1)
-
-    # switch the kit's mismatch on after its models, and draw one sample by its seed, as signoff does
-    return f"{title}\n{corner_header(corner)}.param MC_MM_SWITCH=1\n.option seed={seed}\n{body}"
 
 
 def gate_voltage(folder, deck, seed):

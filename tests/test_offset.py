@@ -63,6 +63,18 @@ def test_collapsed_gain_gives_a_finite_large_offset(tmp_path, gain, expected):
     assert figures["vos_uv"] == pytest.approx(expected, rel=1e-5)
 
 
+@pytest.mark.parametrize("gain, divisor", [("9e-07", 1e-6), ("-9e-07", 1e-6), ("1.1e-06", 1.1e-6),
+                                           ("-1.1e-06", 1.1e-6)])
+def test_gain_floor_just_each_side(tmp_path, gain, divisor):
+    # GAIN_FLOOR is 1e-6: a gain of 0.9 times it is read as the floor, one of 1.1 times it as itself,
+    # in both the chopped and the static offset
+    result, figures = offset(tmp_path, run_log(residue_uv="2", gain_chopped=gain, resolution_uv="1",
+                                               static_uv="3", static_gain=gain))
+    assert result.returncode == 0, result.stderr
+    assert figures["vos_uv"] == pytest.approx(2 / divisor, rel=1e-5)
+    assert figures["vos_static_uv"] == pytest.approx(3 / divisor, rel=1e-5)
+
+
 @pytest.mark.parametrize("change", [
     {"gain_chopped": "nan"},
     {"gain_chopped": "inf"},

@@ -11,13 +11,22 @@ STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2")
 GOOD = [(0, 0)] + [(tap + 1, tap) for tap in range(4)] + [(4, 4)]
 
 
-def draw_string(path, stripes, last_shift=0.0):
+def draw_string(path, stripes, last_shift=0.0, extra=None, extra_first=False):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("string")
 
     def box(name, x0, y0, x1, y1):
         top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(x0, y0, x1, y1))
+
+    def extra_row():
+        # a row of loose polyres bodies, (count, bottom, width, height) in um, beside the string
+        count, bottom, width, height = extra
+        for index in range(count):
+            box("polyres", 2.0 * index - width / 2, bottom, 2.0 * index + width / 2, bottom + height)
+
+    if extra and extra_first:
+        extra_row()
 
     # each stripe is a 1.41 by 3.3 um body between two heads; every head climbs to met3 and up to a
     # met4 bar of its net, one bar a net
@@ -37,6 +46,8 @@ def draw_string(path, stripes, last_shift=0.0):
     for net, (low, high) in spans.items():
         level = 20.0 + net
         box("met4", low - 0.2, level - 0.2, high + 0.2, level + 0.2)
+    if extra and not extra_first:
+        extra_row()
     layout.write(str(path))
     return path
 
@@ -125,3 +136,49 @@ def test_garbled_layout_is_refused(tmp_path):
     path.write_bytes(b"\x00\x06\x00\x02garbled")
     with pytest.raises(LayoutError, match="cannot read"):
         structure.check_trimdac(path)
+
+
+def draw_bodies(path, rows):
+    # rows: (count, bottom, width, height) in um, each a row of equal polyres bodies at a 3 um pitch,
+    # drawn in the order given
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bodies")
+    for count, bottom, width, height in rows:
+        for index in range(count):
+            top.shapes(layout.layer(*LAYERS["polyres"])).insert(db.DBox(3.0 * index, bottom, 3.0 * index + width,
+                                                                       bottom + height))
+    layout.write(str(path))
+    return structure.read(path)
+
+
+SIX = (6, 0.0, 1.41, 3.3)
+FOUR = (4, 10.0, 1.41, 3.3)
+
+
+@pytest.mark.parametrize("rows", [(SIX, FOUR), (FOUR, SIX), ((6, 10.0, 1.41, 3.3), (4, 0.0, 1.41, 3.3))],
+                         ids=["six-first", "four-first", "six-above"])
+def test_string_row_is_the_longer_row(tmp_path, rows):
+    row = structure.string_row(draw_bodies(tmp_path / "rows.gds", rows))
+    assert len(row) == 6
+    assert [box.left for box in row] == [3000 * index for index in range(6)]
+
+
+@pytest.mark.parametrize("rows", [((5, 0.0, 1.41, 3.3), (5, 10.0, 1.0, 2.0)),
+                                  ((5, 10.0, 1.0, 2.0), (5, 0.0, 1.41, 3.3)),
+                                  ((5, 10.0, 1.41, 3.3), (5, 0.0, 1.0, 2.0)),
+                                  ((5, 0.0, 1.0, 2.0), (5, 10.0, 1.41, 3.3))],
+                         ids=["larger-first-below", "smaller-first-above", "larger-first-above", "smaller-first-below"])
+def test_rows_that_tie_fail(tmp_path, rows):
+    # two rows of five: neither is the string, whichever is drawn first and whichever lies lower
+    result = structure.string_findings(draw_bodies(tmp_path / "rows.gds", rows))
+    assert [(finding.name, finding.passed) for finding in result] == [("string", False)]
+    assert "2 rows of equal resistors tie" in result[0].detail
+    assert "5 of 1.41 by 3.3 um" in result[0].detail and "5 of 1 by 2 um" in result[0].detail
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["extra-row-first", "extra-row-last"])
+def test_string_beside_a_shorter_row_passes(tmp_path, first):
+    # the good string of six with a row of four loose bodies below it, drawn before or after it
+    result = findings(draw_string(tmp_path / "row.gds", GOOD, extra=(4, -10.0, 1.41, 3.3), extra_first=first))
+    assert result == {"string": True, "dummies": True, "string order": True}

@@ -17,9 +17,12 @@ vrep replica 0 1
 * some hundred volts across it, and settle on false operating points or stop on an overflow.
 .option noopiter gminsteps=0 srcsteps=0
 
-* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
-* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
+* Start the node under the bias resistor (sbias) 0.1 V under vdd, near its value, and the
+* midpoint of RL (cm) at vdd/2. The pseudo-transient alone once ended with sbias at -359 V (the
+* bridge bench at sf, 27 C, 3.6 V), and with cm at 807 kV (the offset bench's tt sample 28 on
+* the schematic), where the kit's res_xhigh_po reads negative. A start at vdd itself let a
+* trial sizing's sample 20 end with sbias at -162 V.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.cm)={vdd/2} v(xdut.xcore.sbias)={vdd-0.1}
 
 .control
 op

@@ -18,9 +18,12 @@ vin inn common 0
 * tail's n-well diode, under signoff's HSPICE compatibility mode.
 .option reltol=1e-4
 
-* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
-* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sbias)={vdd}
+* Start the node under the bias resistor (sbias) 0.1 V under vdd, near its value, and the
+* midpoint of RL (cm) at vdd/2. The pseudo-transient alone once ended with sbias at -359 V (the
+* bridge bench at sf, 27 C, 3.6 V), and with cm at 807 kV (the offset bench's tt sample 28 on
+* the schematic), where the kit's res_xhigh_po reads negative. A start at vdd itself let a
+* trial sizing's sample 20 end with sbias at -162 V.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.cm)={vdd/2} v(xdut.sbias)={vdd-0.1}
 
 .control
 op

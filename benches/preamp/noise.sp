@@ -15,7 +15,7 @@ vrep replica 0 1
 * Give each resistor body in the signal path its thermal noise back: an ideal resistor of the
 * body's value beside a conductance of minus that value adds 4kT/R of noise current and nothing else.
 * Replicas of the three sizes read the value at the corner.
-xrepgain gainsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=26.5
+xrepgain gainsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=28.35
 vrepgain gainsize 0 1
 xrepfixed fixedsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=9.45
 vrepfixed fixedsize 0 1
@@ -37,9 +37,12 @@ gnoisecn xdut.xcore.scn 0 xdut.xcore.scn 0 -25u
 * some hundred volts across it, and settle on false operating points or stop on an overflow.
 .option noopiter gminsteps=0 srcsteps=0
 
-* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
-* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
+* Start the node under the bias resistor (sbias) 0.1 V under vdd, near its value, and the
+* midpoint of RL (cm) at vdd/2. The pseudo-transient alone once ended with sbias at -359 V (the
+* bridge bench at sf, 27 C, 3.6 V), and with cm at 807 kV (the offset bench's tt sample 28 on
+* the schematic), where the kit's res_xhigh_po reads negative. A start at vdd itself let a
+* trial sizing's sample 20 end with sbias at -162 V.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.cm)={vdd/2} v(xdut.xcore.sbias)={vdd-0.1}
 
 .control
 op

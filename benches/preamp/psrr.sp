@@ -20,9 +20,12 @@ vclk clk vdd 0
 * The inputs come from sources, so the sense-node hold of the transient benches is not needed,
 * and an ac analysis needs none of their tighter reltol.
 
-* Start the node under the bias resistor (sbias) at vdd. The pseudo-transient alone ended
-* once with it at -359 V, the bridge bench at sf, 27 C and 3.6 V in the corner sweep.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}
+* Start the node under the bias resistor (sbias) 0.1 V under vdd, near its value, and the
+* midpoint of RL (cm) at vdd/2. The pseudo-transient alone once ended with sbias at -359 V (the
+* bridge bench at sf, 27 C, 3.6 V), and with cm at 807 kV (the offset bench's tt sample 28 on
+* the schematic), where the kit's res_xhigh_po reads negative. A start at vdd itself let a
+* trial sizing's sample 20 end with sbias at -162 V.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.cm)={vdd/2} v(xdut.xcore.sbias)={vdd-0.1}
 
 * Run the differential and the supply stimulus as two ac analyses of the one instance, because
 * a second instance would draw its own mismatch. The second reads the first figure from its

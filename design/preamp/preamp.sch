@@ -92,36 +92,36 @@ C {devices/lab_pin.sym} 580 1040 0 0 {name=l57 lab=resetb}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l58 lab=vcm}
 C {devices/lab_pin.sym} 620 1040 0 1 {name=l59 lab=vcm}
 T {constant-gm bias, xpa a replica of the input pair} 300 1170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1250 0 0 {name=xpa spiceprefix="" model=pfet_g5v0d10v5 W=11.9 L=1 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1250 0 0 {name=xpa spiceprefix="" model=pfet_g5v0d10v5 W=11.9 L=1 nf=1 mult=4 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l60 lab=replica}
 C {devices/lab_pin.sym} 340 1250 0 0 {name=l61 lab=replica}
 C {devices/lab_pin.sym} 380 1220 0 1 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 380 1250 0 1 {name=l63 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1250 0 0 {name=xpb spiceprefix="" model=pfet_g5v0d10v5 W=11.9 L=1 nf=1 mult=8 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1250 0 0 {name=xpb spiceprefix="" model=pfet_g5v0d10v5 W=11.9 L=1 nf=1 mult=32 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 620 1280 0 1 {name=l64 lab=nbias}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l65 lab=replica}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l66 lab=sbias}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l67 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 840 1250 0 0 {name=xrb spiceprefix="" model=res_xhigh_po_1p41 L=20.9 mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 840 1250 0 0 {name=xrb spiceprefix="" model=res_xhigh_po_1p41 L=15.05 mult=1}
 C {devices/lab_pin.sym} 840 1280 0 0 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 840 1220 0 0 {name=l69 lab=sbias}
 C {devices/lab_pin.sym} 820 1250 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1250 0 0 {name=xna spiceprefix="" model=nfet_g5v0d10v5 W=4.15 L=4 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1250 0 0 {name=xna spiceprefix="" model=nfet_g5v0d10v5 W=8.8 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 1100 1220 0 1 {name=l71 lab=replica}
 C {devices/lab_pin.sym} 1060 1250 0 0 {name=l72 lab=nbias}
 C {devices/lab_pin.sym} 1100 1280 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1100 1250 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 1250 0 0 {name=xnb spiceprefix="" model=nfet_g5v0d10v5 W=4.15 L=4 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 1250 0 0 {name=xnb spiceprefix="" model=nfet_g5v0d10v5 W=8.8 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 1340 1220 0 1 {name=l75 lab=nbias}
 C {devices/lab_pin.sym} 1300 1250 0 0 {name=l76 lab=nbias}
 C {devices/lab_pin.sym} 1340 1280 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1340 1250 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1250 0 0 {name=xnc spiceprefix="" model=nfet_g5v0d10v5 W=4.15 L=4 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1250 0 0 {name=xnc spiceprefix="" model=nfet_g5v0d10v5 W=8.8 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 1580 1220 0 1 {name=l79 lab=vbp}
 C {devices/lab_pin.sym} 1540 1250 0 0 {name=l80 lab=nbias}
 C {devices/lab_pin.sym} 1580 1280 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1580 1250 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1250 0 0 {name=xpd spiceprefix="" model=pfet_g5v0d10v5 W=7.95 L=2 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1250 0 0 {name=xpd spiceprefix="" model=pfet_g5v0d10v5 W=9.6 L=4 nf=1 mult=3 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 1820 1280 0 1 {name=l83 lab=vbp}
 C {devices/lab_pin.sym} 1780 1250 0 0 {name=l84 lab=vbp}
 C {devices/lab_pin.sym} 1820 1220 0 1 {name=l85 lab=vdd}
@@ -143,22 +143,22 @@ C {devices/lab_pin.sym} 820 1460 0 0 {name=l96 lab=start}
 C {devices/lab_pin.sym} 860 1490 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 860 1460 0 1 {name=l98 lab=vss}
 T {load reference} 300 1590 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1670 0 0 {name=xpr spiceprefix="" model=pfet_g5v0d10v5 W=7.95 L=2 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1670 0 0 {name=xpr spiceprefix="" model=pfet_g5v0d10v5 W=9.6 L=4 nf=1 mult=3 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 380 1700 0 1 {name=l99 lab=vbn}
 C {devices/lab_pin.sym} 340 1670 0 0 {name=l100 lab=vbp}
 C {devices/lab_pin.sym} 380 1640 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 380 1670 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1670 0 0 {name=xnr spiceprefix="" model=nfet_g5v0d10v5 W=4 L=8 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1670 0 0 {name=xnr spiceprefix="" model=nfet_g5v0d10v5 W=7.9 L=8 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 620 1640 0 1 {name=l103 lab=vbn}
 C {devices/lab_pin.sym} 580 1670 0 0 {name=l104 lab=vbn}
 C {devices/lab_pin.sym} 620 1700 0 1 {name=l105 lab=sref}
 C {devices/lab_pin.sym} 620 1670 0 1 {name=l106 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 840 1670 0 0 {name=xrr spiceprefix="" model=res_xhigh_po_1p41 L=56.85 mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 840 1670 0 0 {name=xrr spiceprefix="" model=res_xhigh_po_1p41 L=28.4 mult=1}
 C {devices/lab_pin.sym} 840 1700 0 0 {name=l107 lab=sref}
 C {devices/lab_pin.sym} 840 1640 0 0 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 820 1670 0 0 {name=l109 lab=vss}
 T {tail and input pair, the pair's body at its source} 300 1800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1880 0 0 {name=xt spiceprefix="" model=pfet_g5v0d10v5 W=7.95 L=2 nf=1 mult=16 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1880 0 0 {name=xt spiceprefix="" model=pfet_g5v0d10v5 W=9.6 L=4 nf=1 mult=24 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 380 1910 0 1 {name=l110 lab=tail}
 C {devices/lab_pin.sym} 340 1880 0 0 {name=l111 lab=vbp}
 C {devices/lab_pin.sym} 380 1850 0 1 {name=l112 lab=vdd}
@@ -174,12 +174,12 @@ C {devices/lab_pin.sym} 820 1880 0 0 {name=l119 lab=inn}
 C {devices/lab_pin.sym} 860 1850 0 1 {name=l120 lab=tail}
 C {devices/lab_pin.sym} 860 1880 0 1 {name=l121 lab=tail}
 T {fixed loads} 300 2010 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 2090 0 0 {name=xlfn spiceprefix="" model=nfet_g5v0d10v5 W=12 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 2090 0 0 {name=xlfn spiceprefix="" model=nfet_g5v0d10v5 W=11.85 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 380 2060 0 1 {name=l122 lab=an}
 C {devices/lab_pin.sym} 340 2090 0 0 {name=l123 lab=vbn}
 C {devices/lab_pin.sym} 380 2120 0 1 {name=l124 lab=sfn}
 C {devices/lab_pin.sym} 380 2090 0 1 {name=l125 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2090 0 0 {name=xlfp spiceprefix="" model=nfet_g5v0d10v5 W=12 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2090 0 0 {name=xlfp spiceprefix="" model=nfet_g5v0d10v5 W=11.85 L=8 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 620 2060 0 1 {name=l126 lab=ap}
 C {devices/lab_pin.sym} 580 2090 0 0 {name=l127 lab=vbn}
 C {devices/lab_pin.sym} 620 2120 0 1 {name=l128 lab=sfp}
@@ -212,11 +212,11 @@ C {devices/lab_pin.sym} 1080 2330 0 0 {name=l147 lab=scp}
 C {devices/lab_pin.sym} 1080 2270 0 0 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 1060 2300 0 0 {name=l149 lab=vss}
 T {gain resistors, their midpoint the common-mode sense} 300 2430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 360 2510 0 0 {name=xrlp spiceprefix="" model=res_xhigh_po_1p41 L=26.5 mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 360 2510 0 0 {name=xrlp spiceprefix="" model=res_xhigh_po_1p41 L=28.35 mult=1}
 C {devices/lab_pin.sym} 360 2540 0 0 {name=l150 lab=ap}
 C {devices/lab_pin.sym} 360 2480 0 0 {name=l151 lab=cm}
 C {devices/lab_pin.sym} 340 2510 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 2510 0 0 {name=xrln spiceprefix="" model=res_xhigh_po_1p41 L=26.5 mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 2510 0 0 {name=xrln spiceprefix="" model=res_xhigh_po_1p41 L=28.35 mult=1}
 C {devices/lab_pin.sym} 600 2540 0 0 {name=l153 lab=cm}
 C {devices/lab_pin.sym} 600 2480 0 0 {name=l154 lab=an}
 C {devices/lab_pin.sym} 580 2510 0 0 {name=l155 lab=vss}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 860 2690 0 1 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 820 2720 0 0 {name=l163 lab=ref}
 C {devices/lab_pin.sym} 860 2750 0 1 {name=l164 lab=vss}
 C {devices/lab_pin.sym} 860 2720 0 1 {name=l165 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 2720 0 0 {name=xct spiceprefix="" model=pfet_g5v0d10v5 W=7.95 L=2 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 2720 0 0 {name=xct spiceprefix="" model=pfet_g5v0d10v5 W=9.6 L=4 nf=1 mult=3 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 1100 2750 0 1 {name=l166 lab=ctail}
 C {devices/lab_pin.sym} 1060 2720 0 0 {name=l167 lab=vbp}
 C {devices/lab_pin.sym} 1100 2690 0 1 {name=l168 lab=vdd}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1580 2750 0 1 {name=l174 lab=mirror}
 C {devices/lab_pin.sym} 1540 2720 0 0 {name=l175 lab=ref}
 C {devices/lab_pin.sym} 1580 2690 0 1 {name=l176 lab=ctail}
 C {devices/lab_pin.sym} 1580 2720 0 1 {name=l177 lab=ctail}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2720 0 0 {name=xmd spiceprefix="" model=nfet_g5v0d10v5 W=1.2 L=2 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2720 0 0 {name=xmd spiceprefix="" model=nfet_g5v0d10v5 W=1 L=2 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 1820 2690 0 1 {name=l178 lab=mirror}
 C {devices/lab_pin.sym} 1780 2720 0 0 {name=l179 lab=mirror}
 C {devices/lab_pin.sym} 1820 2750 0 1 {name=l180 lab=vss}

@@ -16,7 +16,8 @@ CLOCK_BAND = ("xclock.xbit1.", "xclock.xbit2.", "xclock.xbit3.", "xclock.xbit4."
 RESISTOR_ROW = ("xrdrivep", "xrdriven", "xrb", "xrr", "xrdh", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp", "xrsp")
 NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss",
             "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp", "xcref")
-PMOS_ROW = ("xsp", "xpd", "xpr", "xpa", "xpb", "xo1p", "xo3p", "xt", "xo2p", "xo4p", "xct", "xcs", "xcr")
+PMOS_ROWS = (("xsp", "xpd", "xpr", "xpa", "xpb", "xct", "xcs", "xcr"),
+             ("xo1p", "xo3p", "xt", "xo2p", "xo4p"))
 RESET_SWITCHES = ("xresetp", "xresetn")
 ROW_WIDTH = 148.0
 
@@ -457,10 +458,13 @@ def build_core(layout, devices_list, ports, geometries, cells, pair):
     placed.update(device.name for device in nmos)
     plan.y = deep_top + 5.0
 
-    pmos = select(devices, PMOS_ROW)
-    plan.place_row("pmos", pmos, margin)
-    placed.update(device.name for device in pmos)
-    plan.y += 3.0
+    # Split the PMOS into two rows, the bias under the tail and the output switches, so that the
+    # long tail mirror does not set the block's width.
+    for index, names in enumerate(PMOS_ROWS):
+        pmos = select(devices, names)
+        plan.place_row(f"pmos{index + 1}", pmos, margin)
+        placed.update(device.name for device in pmos)
+        plan.y += 3.0
 
     # the pair sits at the right, next to the spines of its nets, with a reset switch on either side
     switches = select(devices, RESET_SWITCHES)

@@ -214,24 +214,37 @@ def resistor_heads(layout):
     return extractor, heads
 
 
-def string_row(layout):
-    bodies = [polygon.bbox() for polygon in region(layout, "polyres").each()]
-    sizes = {}
-    for box in bodies:
-        sizes.setdefault((box.width(), box.height()), []).append(box)
+def string_rows(layout):
+    # Order rows of one length by position, so that the order never follows the drawing order.
     rows = {}
-    for (width, height), group in sizes.items():
-        for box in group:
-            rows.setdefault((width, height, box.bottom), []).append(box)
-    if not rows:
-        return []
-    return sorted(max(rows.values(), key=len), key=lambda box: box.left)
+    for polygon in region(layout, "polyres").each():
+        box = polygon.bbox()
+        rows.setdefault((box.width(), box.height(), box.bottom), []).append(box)
+    rows = [sorted(row, key=lambda box: box.left) for row in rows.values()]
+    return sorted(rows, key=lambda row: (-len(row), row[0].bottom, row[0].left, row[0].width(), row[0].height()))
+
+
+def string_row(layout):
+    rows = string_rows(layout)
+    return rows[0] if rows else []
+
+
+def describe_row(row):
+    return (f"{len(row)} of {row[0].width() / 1000:g} by {row[0].height() / 1000:g} um at "
+            f"({row[0].left / 1000:g}, {row[0].bottom / 1000:g}) um")
 
 
 def string_findings(layout):
-    row = string_row(layout)
+    rows = string_rows(layout)
+    row = rows[0] if rows else []
     if len(row) < 3:
         return [Finding("string", False, f"no row of at least three equal resistors ({len(row)} found)")]
+
+    # two rows of one length leave the string unknown, so the check must not pick one by the drawing order
+    tied = [other for other in rows if len(other) == len(row)]
+    if len(tied) > 1:
+        return [Finding("string", False, f"{len(tied)} rows of equal resistors tie for the string: "
+                                         f"{'; '.join(describe_row(other) for other in tied)}")]
     extractor, heads = resistor_heads(layout)
 
     def net_at(x, y):

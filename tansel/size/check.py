@@ -58,7 +58,8 @@ def operating_deck(header, devices):
              "xdut vdd 0 inp inn vcm drvp drvn outp outn clk preamp", "vdd vdd 0 {vdd}", "vclk clk 0 {vdd}",
              "vip inp 0 1.3", "vin inn 0 1.3", "vcm vcm 0 1.3", "cp outp 0 1p", "cn outn 0 1p",
              ".option noopiter gminsteps=0 srcsteps=0",
-             ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.sbias)={vdd}", ".control", "op"]
+             ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.cm)={vdd/2} v(xdut.xcore.sbias)={vdd-0.1}",
+             ".control", "op"]
     nets = sorted({net for device in devices.values() for net in device["nets"]} - {"vss"})
     for net in nets:
         lines.append(f"print v({node(net)})")

@@ -39,6 +39,12 @@ def target_gain(limits):
     return (limits["gain"]["min"] + limits["gain"]["max"]) / 2
 
 
+def aimed_gain(spec, limits):
+    # Aim the static gain above the row's middle by the chopping loss, so that the gain as the
+    # amplifier is used, chopped, sits in the middle of the same window.
+    return target_gain(limits) + spec["chopping", "loss"]
+
+
 def resistance(lines, resistor):
     return lines[resistor.variant].resistance(resistor.length)
 
@@ -235,11 +241,11 @@ def build(context, reference, corner="tt", slow="ss_hot"):
     # gain resistors for the gain at tt, against the output resistance that the rest leaves
     prediction = context.evaluate(design, corner, gain_resistors=False)
     conductance = prediction.figures["side_conductance"]
-    needed = prediction.devices["xm1"]["gm"] / 10 ** (target_gain(limits) / 20) - conductance
+    needed = prediction.devices["xm1"]["gm"] / 10 ** (aimed_gain(spec, limits) / 20) - conductance
     if needed <= 0:
         gain = 20 * math.log10(prediction.devices["xm1"]["gm"] / conductance)
         raise SizingError(f"no size meets spec:gain: the loads and pair alone give {gain:.2f} dB at tt, under the "
-                          f"{target_gain(limits):.2f} dB aimed at")
+                          f"{aimed_gain(spec, limits):.2f} dB aimed at")
     gain_group.devices = [resistor_for(lines, "xrlp", "1p41", ("ap", "cm", "vss"), 1 / needed),
                           resistor_for(lines, "xrln", "1p41", ("cm", "an", "vss"), 1 / needed)]
     return design

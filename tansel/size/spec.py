@@ -15,6 +15,7 @@ UNITS = {
     "Hz": {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6},
     "s": {"ns": 1e-9, "us": 1e-6, "ms": 1e-3},
     "V/rtHz": {"nV/rtHz": 1e-9},
+    "dB": {"dB": 1.0},
     "": {"": 1.0},
 }
 
@@ -34,6 +35,10 @@ KEYS = {
         "length": Key("um", 0.5, 20, "L of the input pair and its replica"),
         "fingers": Key("", 4, 64, "fingers of each input device"),
         "noise_target": Key("V/rtHz", 1e-9, 100e-9, "input-referred noise at 100 kHz that the sizing aims for at ss_hot"),
+    },
+    "chopping": {
+        "loss": Key("dB", 0, 3, "the chopped gain's loss against the static gain, added to the middle of the gain "
+                                "row that the sizing aims at"),
     },
     "bias": {
         "tail_ratio": Key("", 2, 64, "tail current over the reference current"),

@@ -146,6 +146,11 @@ def read_linearity(name, folder, result, codes):
     return outputs, fits, current
 
 
+def line_numbers(path):
+    # lines that read_rows keeps
+    return [number for number, line in enumerate(Path(path).read_text().splitlines(), 1) if line.strip()]
+
+
 def read_waveform(path):
     try:
         rows = read_rows(path, "waveform")
@@ -153,6 +158,11 @@ def read_waveform(path):
         raise CheckError(str(error)) from None
     if not rows or any(len(row) != 4 for row in rows):
         raise CheckError(f"{path} does not hold time and voltage pairs of two outputs on every line")
+
+    # both outputs come from one transient, so each line holds one time twice
+    for row, number in zip(rows, line_numbers(path)):
+        if row[0] != row[2]:
+            raise CheckError(f"{path}:{number}: the two time columns disagree ({row[0]:.9g} s and {row[2]:.9g} s)")
     return [row[0] for row in rows], [[row[1] for row in rows], [row[3] for row in rows]]
 
 
@@ -172,6 +182,25 @@ def settling_time(times, outputs, finals, lsb, start=START_S):
     return latest
 
 
+def read_string_current(current):
+    if len(current) != 1:
+        raise CheckError(f"the nominal run printed {len(current)} values of string_current, not one")
+    try:
+        value = float(current[0])
+    except ValueError:
+        raise CheckError(f"the nominal run printed string_current = {current[0]}, which is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CheckError(f"the nominal run printed string_current = {current[0]}, not a current into the string")
+    return value
+
+
+def check_start(outputs, nominal_outputs, lsb):
+    # the settling run starts at code 0, so each output must start where the nominal run read code 0
+    start_error = max(abs(values[0] - output[0]) for values, output in zip(outputs, nominal_outputs))
+    if start_error > AGREEMENT_LSB * abs(lsb) * 10:
+        raise CheckError(f"the settling run started {start_error:.3g} V away from code 0, a false operating point")
+
+
 def simulate(netlist, prediction, corner, folder=None):
     header = corner_header(corner, netlist)
     decks = {"nominal": linearity_deck(header, prediction)}
@@ -189,18 +218,11 @@ def simulate(netlist, prediction, corner, folder=None):
         times, outputs = read_waveform(root / "settling" / "settling.txt")
 
     nominal_outputs, nominal_fits, current = linearity["nominal"]
-    if len(current) != 1:
-        raise CheckError(f"the nominal run printed {len(current)} values of string_current, not one")
-    try:
-        current = float(current[0])
-    except ValueError:
-        raise CheckError(f"the nominal run printed string_current = {current[0]}, which is not a number") from None
+    current = read_string_current(current)
     fit = nominal_fits[0]
     spreads = [value for name in decks if name.startswith("seed_") for output in linearity[name][1]
                for value in output.dnl]
-    start_error = max(abs(values[0] - output[0]) for values, output in zip(outputs, nominal_outputs))
-    if start_error > AGREEMENT_LSB * abs(fit.lsb) * 10:
-        raise CheckError(f"the settling run started {start_error:.3g} V away from code 0, a false operating point")
+    check_start(outputs, nominal_outputs, fit.lsb)
     finals = [output[-1] for output in nominal_outputs]
     return {"unit_resistance_ohm": fit.lsb / current, "lsb_v": fit.lsb, "span_v": fit.span,
             "dnl_spread_lsb": statistics.stdev(spreads) if len(spreads) > 1 else math.nan,

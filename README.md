@@ -24,7 +24,7 @@ Pass the tests alone:
 
 ## Preamp
 
-`tansel size preamp --spec specs/preamp.toml` (also `make size`) sizes the preamp from the design targets in specs/preamp.toml, the limits in signoff/preamp.limits.toml and the lookup tables. It writes the netlist, an xschem schematic, a sizing report and its predictions to build/design/preamp/, then runs ngspice at tt and prints each prediction beside the simulated figure. It also writes the block's xschem symbol, preamp.sym, beside the schematic. `make update` copies the netlist, schematic and symbols to design/preamp/, which the layout and signoff read. `tansel predict preamp` (also `make predict`) is the prediction test, which fails when a device or the block strays from its prediction. `tansel layout preamp` (also `make layout`) draws design/preamp/preamp.spice with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. `tansel structure preamp` (also `make structure`) checks the layout's deep n-well, its p+ ring, the input pair's common centroid and its dummies, and that each reset switch is present in an n-well apart from the input pair's. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded, bridge and startup benches that signoff runs at tt, ss_hot and ff_cold, and the offset, psrr and cmrr benches that it runs at 40 mismatch samples at tt. `python3 studies/mismatch_summary.py build/signoff/preamp/spec/BENCH` prints the mean, spread and extremes of a mismatch bench's figures. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. doc/preamp.rst gives the design, its figures and the runs that made them.
+`tansel size preamp --spec specs/preamp.toml` (also `make size`) sizes the preamp from the design targets in specs/preamp.toml, the limits in signoff/preamp.limits.toml and the lookup tables. It writes the netlist, an xschem schematic, a sizing report and its predictions to build/design/preamp/, then runs ngspice at tt and prints each prediction beside the simulated figure. It also writes the block's xschem symbol, preamp.sym, beside the schematic. `make update` copies the netlist, schematic and symbols to design/preamp/, which the layout and signoff read. `tansel predict preamp` (also `make predict`) is the prediction test, which fails when a device or the block strays from its prediction. `tansel layout preamp` (also `make layout`) draws design/preamp/preamp.spice with Magic's device generators and klayout.db and writes build/gds/preamp.gds, build/gds/preamp_core.gds and their LEF abstracts in build/views/preamp/; `make floorplan` renders doc/figures/preamp_floorplan.png from it. `tansel structure preamp` (also `make structure`) checks the layout's deep n-well, its p+ ring, the input pair's common centroid and its dummies, and that each reset switch is present in an n-well apart from the input pair's. benches/preamp/ holds the ac, noise, supply, clock, cmfb, cmfb_unloaded, bridge and startup benches that signoff runs at tt, ss_hot and ff_cold, and the offset, psrr and cmrr benches that it runs at 40 mismatch samples at tt. `python3 studies/mismatch_summary.py build/signoff/preamp/spec/BENCH` prints the mean, spread and extremes of a mismatch bench's figures. `signoff sim signoff/preamp.toml BENCH --schematic` runs one bench on the schematic, and without `--schematic` on the extracted layout. `make studies` runs the clock-generator and sensor studies, and `python3 studies/corner_sweep.py BENCH FIGURES` runs a bench at 45 process, temperature and supply combinations. `python3 studies/gain_spread.py --parts` runs the offset bench with one device group's mismatch at a time, and studies/mismatch_scaling.py, studies/default_search_scan.py and studies/chopper_fault_drive.py repeat the other runs that doc/preamp.rst quotes. doc/preamp.rst gives the design, its figures and the runs that made them.
 
 ## Trim DAC
 
