@@ -15,51 +15,67 @@ samples at tt, and then runs each planted fault, which is most of its time.
 Step times
 ----------
 
-The times below come from two runs of .ci/run, each on a fresh clone with an
-empty HOME on a machine with 8 cores, and both ended in SIGNOFF PASS for each
-block and with pytest green. The first ran at commit af29ba9 under ``taskset -c
+The times below come from three runs of .ci/run, each on a fresh clone with an
+empty HOME on a machine with 8 cores, and all ended in SIGNOFF PASS for each
+block and with pytest green. The run at commit af29ba9 ran under ``taskset -c
 0,1``, so that every process shared two cores, while sweeps of the startup
-bench ran on the other six. The second ran at commit c7d0af0, which changes
-only the preamp document, on all 8 cores with nothing else running.
+bench ran on the other six. The run at commit c7d0af0, which changes only the
+preamp document, had all 8 cores with nothing else running. The run at commit
+0123818, after the bias was resized for the chopped gain's spread, had all 8
+cores, with a few schematic runs of the budget benches beside its spec rows.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
+     - 8 cores, 0123818
      - 8 cores, c7d0af0
      - 2 cores, af29ba9
    * - install
      - 6 s
+     - 6 s
      - 7 s
    * - lut
+     - 24 s
      - 18 s
      - 60 s
    * - size
+     - 71 s
      - 65 s
      - 71 s
    * - layout
+     - 5 s
      - 4 s
      - 4 s
    * - signoff preamp
+     - 2400 s
      - 1649 s
      - 2970 s
    * - trimdac
+     - 396 s
      - 329 s
      - 1492 s
    * - pytest
+     - 325 s
      - 254 s
      - 307 s
    * - whole run
+     - 3227 s
      - 2325 s
      - 4911 s
 
-On all cores the run takes 39 minutes. The preamp's sign-off step spent 638 s
-on the spec rows and 1010 s on the faults. The faults stage is about as long
-as on two cores, because the chopper_phases_swapped fault repeats the offset
-bench's 40 transients two at a time and sets its length. The trim DAC's step
-spent 114 s on its linearity runs and 215 s on its faults.
+At commit 0123818 the run takes 54 minutes, 6 under the hour. The preamp's
+sign-off step spent 968 s on the spec rows and 1430 s on the faults. The
+resized bias draws more fingers, so the extracted netlist is larger and each
+transient longer, and the faults stage runs eight entries, one more than
+before, since chopper_phases_swapped is held by the sensitivity row as well.
+At commit c7d0af0 the run took 39 minutes. The preamp's sign-off step spent
+638 s on the spec rows and 1010 s on the faults. The faults stage is about as
+long as on two cores, because the chopper_phases_swapped fault repeats the
+offset bench's 40 transients two at a time and sets its length. The trim DAC's
+step spent 114 s on its linearity runs and 215 s on its faults.
 
-On two cores the run takes 82 minutes, over the 60 that CI allows. The
+On two cores, at commit af29ba9, the run took 82 minutes, over the 60 that CI allows. It was not repeated after the resize, which makes it longer still. The
 preamp's sign-off step is the longest. It spent 1842 s on the spec rows and
 1127 s on the faults, which signoff runs side by side. The spec rows' runs
 add up to 3511 s of run time, most of it in the offset bench's 40 transients
