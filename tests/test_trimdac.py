@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import random
@@ -338,3 +339,11 @@ def test_xschem_netlists_the_sized_devices(sized_trimdac, tmp_path):
     assert drawn["trimdac"].ports == netlist.parse(sized_trimdac / "trimdac.spice")["trimdac"].ports
     expected = by_name(netlist.flatten(netlist.parse(sized_trimdac / "trimdac.spice"), "trimdac"))
     assert by_name(netlist.flatten(drawn, "trimdac")) == expected
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:trimdac_span_codes in signoff/pending: the sizing sets 64 LSB equal to --range, so "
+                          "code 0 to code 63 spans 295.3 mV at tt for --range 0.3 (design review R22)")
+def test_range_spans_code_0_to_the_last_code(sized_trimdac):
+    prediction = json.loads((sized_trimdac / "prediction.json").read_text())
+    assert prediction["figures"]["span_v"] == pytest.approx(prediction["range_v"], rel=1e-3)
