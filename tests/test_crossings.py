@@ -13,9 +13,12 @@ import corner_sweep  # noqa: E402
 TAIL_HEADROOM_V = 0.4
 
 
+def row(path, name):
+    return next(entry for entry in tomllib.loads(path.read_text())["spec"] if entry["name"] == name)
+
+
 def gain_limit():
-    limits = tomllib.loads((ROOT / "signoff" / "preamp.limits.toml").read_text())
-    return next(row["min"] for row in limits["spec"] if row["name"] == "gain")
+    return row(ROOT / "signoff" / "preamp.limits.toml", "gain")["min"]
 
 
 def test_gain_holds_at_fast_hot_high_supply(tmp_path):
@@ -30,3 +33,26 @@ def test_tail_holds_at_the_highest_input_common_mode(tmp_path):
     case, errors, figures = corner_sweep.run("ac", ("sf", -40, 3.0), tmp_path, [("vcm", "1.4")])
     assert errors == 0 and "tail_vsd_v" in figures
     assert figures["tail_vsd_v"] >= TAIL_HEADROOM_V
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="study:crossings_vcm_1v2 in signoff/pending: with the inputs at 1.2 V the pair leaves "
+                          "saturation at ff, 125 C, 3.6 V")
+def test_gain_holds_at_fast_hot_high_supply_with_the_inputs_at_1v2(tmp_path):
+    gain = row(ROOT / "signoff" / "preamp.limits.toml", "gain")
+    case, errors, figures = corner_sweep.run("ac", ("ff", 125, 3.6), tmp_path, [("vcm", "1.2")])
+    if errors or "gain_db" not in figures:
+        pytest.fail(f"the ac bench gave {errors} ngspice errors" if errors else "the ac bench printed no gain_db")
+    assert gain["min"] <= figures["gain_db"] <= gain["max"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="study:crossings_vcm_1v2 in signoff/pending: with the inputs at 1.2 V the pair leaves "
+                          "saturation at ff, 125 C, 3.6 V")
+def test_chopped_gain_holds_at_fast_hot_high_supply_with_the_inputs_at_1v2(tmp_path):
+    chopped = row(ROOT / "signoff" / "preamp.toml", "chopped_gain")
+    case, errors, figures = corner_sweep.run("offset", ("ff", 125, 3.6), tmp_path, [("vcm", "1.2")])
+    if errors or "gain_chopped" not in figures:
+        pytest.fail(f"the offset bench gave {errors} ngspice errors" if errors
+                    else "the offset bench printed no gain_chopped")
+    assert chopped["min"] <= figures["gain_chopped"] <= chopped["max"]

@@ -1,7 +1,8 @@
 preamp residual offset and chopped gain, clock running at 500 kHz
 xdut vdd 0 inp inn common drvp drvn outp outn clk preamp
 vdd vdd 0 {vdd}
-vcm common 0 1.3
+.param vcm=1.3
+vcm common 0 {vcm}
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 995n 2u)
 cdp drvp 0 240.6f
 cdn drvn 0 240.6f
@@ -11,8 +12,8 @@ cn outn 0 1p
 * inputs at the common mode until 8 us, then each follows the block's own drive by half of
 * delta = 1 mV, as a bridge's sense node would, so that the second half gives the chopped gain
 vtest test 0 pulse(0 1 8u 10n 10n 1 1)
-bip inpdc 0 v = 1.3 + 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
-bin inndc 0 v = 1.3 - 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
+bip inpdc 0 v = {vcm} + 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
+bin inndc 0 v = {vcm} - 0.5m * v(test) * (v(drvp) - v(drvn)) / {vdd}
 vip inp inpdc dc 0 ac 0.5
 vin inn inndc dc 0 ac -0.5
 
