@@ -28,16 +28,13 @@ def test_gain_holds_at_fast_hot_high_supply(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="miss:crossing_tail_1v4 in signoff/pending: with the inputs at 1.4 V "
-                                       "the tail keeps 0.377 V at sf, -40 C, 3.0 V")
+                                       "the tail keeps 0.376 V at sf, -40 C, 3.0 V")
 def test_tail_holds_at_the_highest_input_common_mode(tmp_path):
     case, errors, figures = corner_sweep.run("ac", ("sf", -40, 3.0), tmp_path, [("vcm", "1.4")])
     assert errors == 0 and "tail_vsd_v" in figures
     assert figures["tail_vsd_v"] >= TAIL_HEADROOM_V
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="study:crossings_vcm_1v2 in signoff/pending: with the inputs at 1.2 V the pair leaves "
-                          "saturation at ff, 125 C, 3.6 V")
 def test_gain_holds_at_fast_hot_high_supply_with_the_inputs_at_1v2(tmp_path):
     gain = row(ROOT / "signoff" / "preamp.limits.toml", "gain")
     case, errors, figures = corner_sweep.run("ac", ("ff", 125, 3.6), tmp_path, [("vcm", "1.2")])
@@ -46,9 +43,6 @@ def test_gain_holds_at_fast_hot_high_supply_with_the_inputs_at_1v2(tmp_path):
     assert gain["min"] <= figures["gain_db"] <= gain["max"]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="study:crossings_vcm_1v2 in signoff/pending: with the inputs at 1.2 V the pair leaves "
-                          "saturation at ff, 125 C, 3.6 V")
 def test_chopped_gain_holds_at_fast_hot_high_supply_with_the_inputs_at_1v2(tmp_path):
     chopped = row(ROOT / "signoff" / "preamp.toml", "chopped_gain")
     case, errors, figures = corner_sweep.run("offset", ("ff", 125, 3.6), tmp_path, [("vcm", "1.2")])

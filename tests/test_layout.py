@@ -8,6 +8,7 @@ import pytest
 from tansel import cli, netlist
 from tansel.errors import TanselError
 from tansel.layout import devices as generators
+from tansel.layout import preamp
 
 from conftest import ROOT, fake_tool
 
@@ -169,7 +170,7 @@ def test_unreadable_value_is_refused(tmp_path, value):
 
 def test_preamp_netlist_flattens():
     devices = {device.name: device for device in real_devices()}
-    assert len(devices) == 263
+    assert len(devices) == 261
     assert len([name for name in devices if name.startswith("xclock.")]) == 210
     inverter = devices["xclock.xin.xp"]
     assert (inverter.w, inverter.l) == (2.0, 0.5)
@@ -266,7 +267,8 @@ def test_reset_switch_wells_and_clock_band(tmp_path):
     boxes = {}
     for instance in core.each_inst():
         boxes.setdefault(instance.cell.name, []).append(instance.dbbox())
-    pair = boxes["pfet_w11p9_l1_nf18"]
+    pair_name = preamp.pair_cell({device.name: device for device in real_devices()}).name
+    pair = boxes[pair_name]
     left, right = sorted(boxes["pfet_w1_l0p5_nf1"], key=lambda box: box.left)
 
     # one switch on each side of the pair, 2.1 um from its n-well, level with its middle
@@ -282,7 +284,7 @@ def test_reset_switch_wells_and_clock_band(tmp_path):
     resistors = [box for name, found in boxes.items() if name.startswith("res_") for box in found]
     assert max(box.top for box in clock) < min(box.bottom for box in resistors)
     assert min(box.bottom for box in pair) > max(box.top for name, found in boxes.items()
-                                                  if name != "pfet_w11p9_l1_nf18" and not name.startswith("pfet_w1_l0p5")
+                                                  if name != pair_name and not name.startswith("pfet_w1_l0p5")
                                                   for box in found)
 
 

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from tansel import cli
+from tansel import cli, netlist
 from tansel.layout import preamp, structure
 from tansel.layout.draw import LAYERS, LayoutError
 
@@ -164,9 +164,12 @@ def test_switches_without_labels_fail(tmp_path):
 def test_removed_reset_switch_fails_the_check(drawn, tmp_path, capsys):
     layout = structure.read(drawn)
     core = layout.cell("preamp_core")
+    devices = {device.name: device for device in netlist.flatten(netlist.parse(ROOT / "design" / "preamp" /
+                                                                               "preamp.spice"), "preamp_core")}
+    pair_name = preamp.pair_cell(devices).name
     switches = [instance for instance in core.each_inst() if instance.cell.name == "pfet_w1_l0p5_nf1"
                 and instance.dbbox().left > max(other.dbbox().right for other in core.each_inst()
-                                                if other.cell.name.startswith("pfet_w11p9_l1_nf18"))]
+                                                if other.cell.name == pair_name)]
     assert len(switches) == 1
     switches[0].delete()
     path = tmp_path / "removed.gds"

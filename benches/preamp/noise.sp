@@ -15,7 +15,7 @@ vrep replica 0 1
 * Give each resistor body in the signal path its thermal noise back: an ideal resistor of the
 * body's value beside a conductance of minus that value adds 4kT/R of noise current and nothing else.
 * Replicas of the three sizes read the value at the corner.
-xrepgain gainsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=28.35
+xrepgain gainsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=28.25
 vrepgain gainsize 0 1
 xrepfixed fixedsize 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=9.45
 vrepfixed fixedsize 0 1

@@ -13,11 +13,12 @@ PAIR_ROWS = ("ABBA", "BAAB")
 # floorplan, bottom to top; devices not named here are refused
 CLOCK_BAND = ("xclock.xbit1.", "xclock.xbit2.", "xclock.xbit3.", "xclock.xbit4.", "xclock.xlow.", "xclock.xhigh.",
               "xclock.xfull.", "xclock.", "xdpd", "xdnd", "xshortn", "xshortp", "xparkn", "xparkp", "xdpu", "xdnu")
-RESISTOR_ROW = ("xrdrivep", "xrdriven", "xrb", "xrr", "xrdh", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp", "xrsp")
+RESISTOR_ROW = ("xrdrivep", "xrdriven", "xrb", "xrr", "xrdh", "xrdm", "xrdl", "xrsn", "xrcn", "xrln", "xrlp", "xrcp",
+                "xrsp")
 NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss",
             "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp", "xcref")
 PMOS_ROWS = (("xsp", "xpd", "xpr", "xpa", "xpb", "xct", "xcs", "xcr"),
-             ("xo1p", "xo3p", "xt", "xo2p", "xo4p"))
+             ("xt", "xcpark"))
 RESET_SWITCHES = ("xresetp", "xresetn")
 ROW_WIDTH = 148.0
 

@@ -71,7 +71,7 @@ def build(context, reference, corner="tt", slow="ss_hot"):
     spec, limits = context.spec, context.limits
     operating, lines = context.operating[corner], context.lines[corner]
     vdd = context.corners[corner].vdd
-    out = vdd / 2
+    out = vdd * spec["cmfb", "setpoint"]
     half = spec["bias", "tail_ratio"] / 2
     side = half * reference
 
@@ -173,19 +173,27 @@ def build(context, reference, corner="tt", slow="ss_hot"):
     density = operating.density_for_gm_id("pfet", spec["cmfb", "pair_length"], spec["cmfb", "pair_gm_id"], 1.0)
     sfinger, scount = fingers_for(cmfb * reference / 2 / density)
     xcs = Mos("xcs", "pfet", ("vss", "cm", "ctail", "ctail"), sfinger, spec["cmfb", "pair_length"], scount)
-    xcr = Mos("xcr", "pfet", ("mirror", "ref", "ctail", "ctail"), sfinger, spec["cmfb", "pair_length"], scount)
+    xcr = Mos("xcr", "pfet", ("mirror", "setpoint", "ctail", "ctail"), sfinger, spec["cmfb", "pair_length"], scount)
     xmd = Mos("xmd", "nfet", ("mirror", "mirror", "vss", "vss"), spec["cmfb", "diode_width"], clength, 1, RULE,
               "narrower than the tables hold; sized by rule, its current estimated from their per-micrometre "
               "figures, held by the cmfb benches")
-    divider = vdd / spec["cmfb", "divider_current"] / 2
-    xrdh = resistor_for(lines, "xrdh", "0p35", ("vdd", "ref", "vss"), divider)
-    xrdl = resistor_for(lines, "xrdl", "0p35", ("ref", "vss", "vss"), divider)
+    # divider taps, ref at vdd/2 for the drive lines and setpoint lower for the CMFB
+    divider = vdd / spec["cmfb", "divider_current"]
+    setpoint = spec["cmfb", "setpoint"]
+    xrdh = resistor_for(lines, "xrdh", "0p35", ("vdd", "ref", "vss"), divider / 2)
+    xrdm = resistor_for(lines, "xrdm", "0p35", ("ref", "setpoint", "vss"), divider * (0.5 - setpoint))
+    xrdl = resistor_for(lines, "xrdl", "0p35", ("setpoint", "vss", "vss"), divider * setpoint)
 
-    # an nfet's gate holds ref, which the divider alone leaves at hundreds of kohm
-    unit = Mos("xcref", "nfet", ("vss", "ref", "vss", "vss"), 10.0, loads, 1, CAPACITOR)
-    per_um = operating.point(unit, out, 0.0)["cgg"] / unit.width
-    cfinger, ccount = fingers_for(spec["cmfb", "reference_capacitance"] / per_um)
-    xcref = replace(unit, finger=cfinger, fingers=ccount, note="gate capacitance on ref")
+    # An nfet's gate holds setpoint and a pfet's gate holds ref, which the divider alone leaves at
+    # hundreds of kohm. Without the one on ref, whose only other devices are the open park
+    # switches, ngspice's pseudo-transient ran for over ten minutes at some crossings at 125 C.
+    capacitance = spec["cmfb", "reference_capacitance"]
+    unit = Mos("xcref", "nfet", ("vss", "setpoint", "vss", "vss"), 10.0, loads, 1, CAPACITOR)
+    cfinger, ccount = fingers_for(capacitance * unit.width / operating.point(unit, out, 0.0)["cgg"])
+    xcref = replace(unit, finger=cfinger, fingers=ccount, note="gate capacitance on setpoint")
+    unit = Mos("xcpark", "pfet", ("vdd", "ref", "vdd", "vdd"), 10.0, loads, 1, CAPACITOR)
+    cfinger, ccount = fingers_for(capacitance * unit.width / operating.point(unit, vdd / 2, 0.0)["cgg"])
+    xcpark = replace(unit, finger=cfinger, fingers=ccount, note="gate capacitance on ref")
 
     design = Design([], reference)
     gain_group = Group(["gain resistors, their midpoint the common-mode sense"], [])
@@ -231,7 +239,7 @@ def build(context, reference, corner="tt", slow="ss_hot"):
         Group(["fixed loads"], [xlfn, xlfp, xrsn, xrsp]),
         Group(["loads controlled by the common-mode loop"], [xlcn, xlcp, xrcn, xrcp]),
         gain_group,
-        Group(["common-mode feedback"], [xrdh, xrdl, xcref, xct, xcs, xcr, xmd]),
+        Group(["common-mode feedback"], [xrdh, xrdm, xrdl, xcpark, xcref, xct, xcs, xcr, xmd]),
         chopper_group,
     ]
 
@@ -267,22 +275,14 @@ def reset_resistance(spec, operating, corner):
 
 
 def output_chopper(spec, operating, corner):
-    out = corner.vdd / 2
-    nlength, plength = spec["output_switch", "nfet_length"], spec["output_switch", "pfet_length"]
-    ratio = spec["output_switch", "pfet_ratio"]
-    unit_n = Mos("unit", "nfet", (), 1.0, nlength)
-    unit_p = Mos("unit", "pfet", (), 1.0, plength)
-    per_um = (operating.switch_conductance(unit_n, corner.vdd - out, out)
-              + ratio * operating.switch_conductance(unit_p, out, corner.vdd - out))
-    nwidth = 1 / (spec["output_switch", "ron"] * per_um)
-    nfinger, ncount = fingers_for(nwidth)
-    pfinger, pcount = fingers_for(nwidth * ratio, spec["output_switch", "pfet_finger"])
-    devices = []
-    for index, (drain, source, phase) in enumerate((("ap", "outp", "ph1"), ("an", "outn", "ph1"),
-                                                     ("ap", "outn", "ph2"), ("an", "outp", "ph2")), 1):
-        devices += [Mos(f"xo{index}n", "nfet", (drain, phase, source, "vss"), nfinger, nlength, ncount, SWITCH),
-                    Mos(f"xo{index}p", "pfet", (drain, phase + "b", source, "vdd"), pfinger, plength, pcount, SWITCH)]
-    return devices
+    out = corner.vdd * spec["cmfb", "setpoint"]
+    length = spec["output_switch", "nfet_length"]
+    unit = Mos("unit", "nfet", (), 1.0, length)
+    per_um = operating.switch_conductance(unit, corner.vdd - out, out)
+    finger, count = fingers_for(1 / (spec["output_switch", "ron"] * per_um))
+    return [Mos(f"xo{index}n", "nfet", (drain, phase, source, "vss"), finger, length, count, SWITCH)
+            for index, (drain, source, phase) in enumerate((("ap", "outp", "ph1"), ("an", "outn", "ph1"),
+                                                            ("ap", "outn", "ph2"), ("an", "outp", "ph2")), 1)]
 
 
 def degenerated_output(point, resistance):
@@ -305,7 +305,7 @@ def settle(function, start, steps=40):
 
 def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     d = design.devices
-    vdd, out = corner.vdd, corner.vdd / 2
+    vdd = corner.vdd
     vcm = spec["bench", "input_common_mode"]
     load = spec["bench", "output_load"]
     r = {name: resistance(lines, device) for name, device in d.items() if isinstance(device, Resistor)}
@@ -357,10 +357,10 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     points["xnr"]["vsb"] = ipr * r["xrr"]
     points["xpr"] = operating.point(d["xpr"], vsg, vdd - vbn)
 
-    ref = vdd * r["xrdl"] / (r["xrdh"] + r["xrdl"])
-
-    # the CMFB holds the outputs' common mode at the divider's
-    out = ref
+    # the CMFB holds the outputs' common mode at the divider's lower tap
+    divider = r["xrdh"] + r["xrdm"] + r["xrdl"]
+    ref = vdd * (r["xrdm"] + r["xrdl"]) / divider
+    out = setpoint = vdd * r["xrdl"] / divider
 
     # tail and pair
     def pair(tail_current):
@@ -411,8 +411,8 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     points["xmd"] = operating.point(d["xmd"], loadgate, loadgate, narrow=True)
 
     def common_source(current):
-        return ref + settle(lambda v: operating.vgs_for_current(d["xcr"], current / 2, max(ref + v - loadgate, 0.05)),
-                            1.0)
+        return setpoint + settle(lambda v: operating.vgs_for_current(d["xcr"], current / 2,
+                                                                     max(setpoint + v - loadgate, 0.05)), 1.0)
 
     ict = settle(lambda i: operating.point(d["xct"], vsg, vdd - common_source(i))["id"],
                  spec["cmfb", "tail_ratio"] * ib)
@@ -421,10 +421,8 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     points["xcr"] = operating.at_current(d["xcr"], ict / 2, ctail - loadgate)
     points["xcs"] = operating.at_current(d["xcs"], ict / 2, ctail)
 
-    # switches, read by their conductance
     for index in (1, 2):
         points[f"xo{index}n"] = switch(operating, d[f"xo{index}n"], vdd - out, out)
-        points[f"xo{index}p"] = switch(operating, d[f"xo{index}p"], out, vdd - out)
     points["xsn"] = switch(operating, d["xsn"], nb["vgs"], 0.0)
     start = Mos("xsp", "pfet", (), *START_UP["xsp"])
     # the tables end at 3.3 V, so the pull-up's estimate at 3.6 V is read there
@@ -441,9 +439,9 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     figures["cmfb_ictl_ua"] = icontrol * 1e6
     figures["cmfb_balance"] = points["xmd"]["id"] / ict
     figures["output_cm_v"] = out
-    divider = vdd / (r["xrdh"] + r["xrdl"])
+    figures["park_v"] = ref
     drive = (2 * 2 * spec["bench", "bridge_capacitance"]) * vdd * spec["bench", "clock"]
-    figures["idd_ua"] = (it + ia + ib + inc + ipr + ict + divider + startup + drive) * 1e6
+    figures["idd_ua"] = (it + ia + ib + inc + ipr + ict + vdd / divider + startup + drive) * 1e6
     if not gain_resistors:
         return result
 
@@ -454,10 +452,9 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     figures["gain_db"] = 20 * math.log10(gain)
 
     # output node: drains on it, the closed switch's channel and the open switch's drain
-    closed = points["xo1n"]["cgg"] + points["xo1p"]["cgg"]
-    open_switches = sum(operating.point(d[name], 0.0, out, out if name.endswith("n") else vdd - out)["cdd"]
-                        for name in ("xo3n", "xo3p"))
-    node = points["xm1"]["cdd"] + points["xlfn"]["cdd"] + points["xlcn"]["cdd"] + closed + open_switches
+    closed = points["xo1n"]["cgg"]
+    open_switch = operating.point(d["xo3n"], 0.0, out, out)["cdd"]
+    node = points["xm1"]["cdd"] + points["xlfn"]["cdd"] + points["xlcn"]["cdd"] + closed + open_switch
     figures["node_ff"] = node * 1e15
     figures["f3db_hz"] = 1 / (2 * math.pi * half * (node + load))
 
@@ -470,7 +467,7 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
         loop_gain = (p["gm"] + p["gmb"]) * r[resistor]
         shares[label] = (device_noise(operating, d[name], p) + 4 * kt / r[resistor] * loop_gain ** 2) / (1 + loop_gain) ** 2
     shares["gain resistors"] = 4 * kt / rl
-    ron = 1 / (points["xo1n"]["gds"] + points["xo1p"]["gds"])
+    ron = 1 / points["xo1n"]["gds"]
     figures["ron_ohm"] = ron
     resets = reset_resistance(spec, operating, corner)
     figures["reset_ron_low_ohm"] = resets[spec["reset_switch", "common_mode_low"]]

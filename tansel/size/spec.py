@@ -61,16 +61,15 @@ KEYS = {
         "tail_ratio": Key("", 1, 8, "CMFB tail current over the reference current"),
         "pair_length": Key("um", 0.5, 20, "L of the CMFB pair"),
         "pair_gm_id": Key("/V", 3, 25, "gm/ID of the CMFB pair at balance, tt"),
-        "divider_current": Key("A", 0.1e-6, 20e-6, "current of the vdd/2 divider at tt"),
+        "divider_current": Key("A", 0.1e-6, 20e-6, "current of the divider across vdd at tt"),
+        "setpoint": Key("", 0.3, 0.45, "the outputs' common mode over vdd, the divider's lower tap"),
         "diode_width": Key("um", 0.42, 4, "width of the mirror diode, by rule, at the controlled loads' L"),
-        "reference_capacitance": Key("F", 10e-15, 5e-12, "gate capacitance on the divider's midpoint, at the loads' L"),
+        "reference_capacitance": Key("F", 10e-15, 5e-12, "gate capacitance on each of the divider's two taps, at "
+                                                         "the loads' L"),
     },
     "output_switch": {
-        "ron": Key("ohm", 100, 20e3, "resistance of a closed transmission gate at the output common mode, ss_hot"),
+        "ron": Key("ohm", 100, 20e3, "resistance of a closed switch at the output common mode, ss_hot"),
         "nfet_length": Key("um", 1, 20, "L of the switch nfets, at least 1 um so that .noise stays finite"),
-        "pfet_length": Key("um", 0.5, 20, "L of the switch pfets"),
-        "pfet_ratio": Key("", 0.5, 8, "pfet width over nfet width"),
-        "pfet_finger": Key("um", 4, 12, "largest finger of the switch pfets"),
     },
     "drive_switch": {
         "nfet_width": Key("um", 0.42, 20, "pull-down width, sized by rule"),
