@@ -67,11 +67,12 @@ def default_search(folder, process, temp, vdd):
     return nodes, gain_db
 
 
-def judge(nodes, gain_db, vdd, gain_aimed):
-    # nodes beyond the rails, outputs away from vdd/2, and whether the gain misses its aim
+def judge(nodes, gain_db, vdd, gain_aimed, setpoint):
+    # nodes beyond the rails, outputs away from setpoint times vdd, and whether the gain misses its aim
     outside = {name: value for name, value in nodes.items()
                if not -RAIL_MARGIN_V <= value <= vdd + RAIL_MARGIN_V}
-    off_centre = {name: nodes[name] for name in OUTPUTS if not abs(nodes[name] - vdd / 2) <= OUTPUT_MARGIN_V}
+    off_centre = {name: nodes[name] for name in OUTPUTS
+                  if not abs(nodes[name] - setpoint * vdd) <= OUTPUT_MARGIN_V}
     gain_off = not abs(gain_db - gain_aimed) <= GAIN_MARGIN_DB
     return outside, off_centre, gain_off
 
@@ -81,14 +82,18 @@ def aimed_gain():
                       specification.read_limits(ROOT / "signoff" / "preamp.limits.toml"))
 
 
-def scan(out, case, gain_aimed):
+def output_setpoint():
+    return specification.load(ROOT / "specs" / "preamp.toml")["cmfb", "setpoint"]
+
+
+def scan(out, case, gain_aimed, setpoint):
     process, temp, vdd = case
     folder = out / f"{process}_{temp}_{vdd}"
     try:
         nodes, gain_db = default_search(folder, process, temp, vdd)
     except SpiceError as error:
         return {"case": case, "state": "failed", "reason": str(error)}
-    outside, off_centre, gain_off = judge(nodes, gain_db, vdd, gain_aimed)
+    outside, off_centre, gain_off = judge(nodes, gain_db, vdd, gain_aimed, setpoint)
     state = "false" if outside or off_centre or gain_off else "physical"
     return {"case": case, "state": state, "gain_db": gain_db, "outside": len(outside), "off_centre": len(off_centre)}
 
@@ -108,12 +113,13 @@ def main():
 
     try:
         gain_aimed = aimed_gain()
+        setpoint = output_setpoint()
     except TanselError as error:
         sys.exit(f"default search scan: {error}")
     out = Path(arguments.out).resolve()
     cases = list(itertools.product(corner_sweep.PROCESSES, corner_sweep.TEMPERATURES, corner_sweep.SUPPLIES))
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda case: scan(out, case, gain_aimed), cases))
+        results = list(pool.map(lambda case: scan(out, case, gain_aimed, setpoint), cases))
 
     print(f"default search on {ROOT / 'design' / 'preamp' / 'preamp.spice'}, gain aimed at {gain_aimed:.2f} dB")
     print(f"{'crossing':16} {'state':9} {'gain (dB)':>10} {'beyond rails':>13} {'outputs off':>12}")

@@ -29,7 +29,7 @@ GROUPS = {
     "bias": "xpa xpb xrb xna xnb xsp xsn xss xnc xpd xt xpr xnr xrr",
     "cmfb": "xrdh xrdm xrdl xcpark xcref xct xcs xcr xmd",
     "switches": "xdpu xdpd xdnu xdnd xrdrivep xrdriven xshortn xshortp xparkn xparkp xresetp xresetn "
-                "xo1n xo2n xo3n xo4n clockgen",
+                "xo1n xo1p xo2n xo2p xo3n xo3p xo4n xo4p clockgen",
 }
 PARTS = {
     "reference": "xpa xpb xrb xna xnb xsp xsn xss",

@@ -24,7 +24,7 @@ def operating_point(corner):
         ".option noopiter gminsteps=0 srcsteps=0", ".control", "op",
     ]
     wanted = {"xm1": "pfet", "xm2": "pfet", "xcr": "pfet", "xmd": "nfet", "xlcp": "nfet", "xlfp": "nfet",
-              "xo1n": "nfet", "xo3n": "nfet"}
+              "xo1n": "nfet", "xo1p": "pfet", "xo3n": "nfet", "xo3p": "pfet"}
     for name, kind in wanted.items():
         for parameter in ("gm", "id", "cgg", "cgso", "cgdo", "cgbo", "cgd", "cdd", "capbd", "capbs"):
             lines.append(f"print {device(name, kind)}[{parameter}]")
@@ -60,11 +60,11 @@ def main():
         # amplifier node: pair, loads and the switches on it, and the output node behind the closed switch
         drain = lambda name: op[name, "cgdo"] + op[name, "capbd"]
         source = lambda name: op[name, "cgso"] + op[name, "capbs"]
-        amplifier_node = sum(drain(n) for n in ("xm2", "xlfp", "xlcp", "xo1n", "xo3n"))
-        output_node = source("xo1n") + source("xo3n")
+        amplifier_node = sum(drain(n) for n in ("xm2", "xlfp", "xlcp", "xo1n", "xo1p", "xo3n", "xo3p"))
+        output_node = source("xo1n") + source("xo1p") + source("xo3n") + source("xo3p")
 
         # the closed switch's channel moves with the node, so its whole intrinsic gate capacitance loads it
-        output_node += op["xo1n", "cgg"]
+        output_node += op["xo1n", "cgg"] + op["xo1p", "cgg"]
         unloaded = amplifier_node + output_node
         results = []
         for load_capacitance in (1e-12, 0.0):

@@ -170,7 +170,7 @@ def test_unreadable_value_is_refused(tmp_path, value):
 
 def test_preamp_netlist_flattens():
     devices = {device.name: device for device in real_devices()}
-    assert len(devices) == 261
+    assert len(devices) == 265
     assert len([name for name in devices if name.startswith("xclock.")]) == 210
     inverter = devices["xclock.xin.xp"]
     assert (inverter.w, inverter.l) == (2.0, 0.5)

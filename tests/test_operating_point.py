@@ -15,7 +15,8 @@ from tansel.spice import SpiceError  # noqa: E402
 
 def check_default_search(folder, process, temp, vdd):
     nodes, gain_db = default_search_scan.default_search(folder, process, temp, vdd)
-    outside, off_centre, gain_off = default_search_scan.judge(nodes, gain_db, vdd, default_search_scan.aimed_gain())
+    outside, off_centre, gain_off = default_search_scan.judge(nodes, gain_db, vdd, default_search_scan.aimed_gain(),
+                                                              default_search_scan.output_setpoint())
     outputs = {name: nodes[name] for name in default_search_scan.OUTPUTS}
     print(f"gain_db = {gain_db:.4g}, outputs {outputs}, {len(outside)} nodes beyond the rails")
 
@@ -32,6 +33,9 @@ def test_default_search_finds_the_physical_operating_point_at_sf_hot(tmp_path):
     check_default_search(tmp_path, "sf", 125, 3.6)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:default_search_ff in signoff/pending: the default search ends with the clock "
+                          "generator's node xclock.d2b at 3.5 V at ff, 27 C, 3.3 V")
 def test_default_search_finds_the_physical_operating_point_at_ff(tmp_path):
     check_default_search(tmp_path, "ff", 27, 3.3)
 

@@ -70,6 +70,13 @@ def test_rule_device_is_printed_not_judged():
     assert [c.judged for c in comparisons if c.item == "xm1"] == [False]
 
 
+def test_rule_switch_is_printed_by_its_conductance():
+    switch = prediction(role="rule")
+    del switch["devices"]["xm1"]["gm"]
+    [comparison] = [c for c in compare(switch, simulated(gds=3e-6)) if c.item == "xm1"]
+    assert (comparison.quantity, comparison.judged, comparison.passed) == ("gds", False, True)
+
+
 def test_nan_simulation_fails():
     assert failed(compare(prediction(), simulated(gm=math.nan))) == [("xm1", "gm")]
 

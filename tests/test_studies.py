@@ -87,7 +87,7 @@ def test_currents_print_every_device(tmp_path):
     result = currents(fake_ngspice(tmp_path / "bin", body))
     assert result.returncode == 0, result.stderr
     rows = {line.split()[0]: line for line in result.stdout.splitlines()[1:]}
-    assert len(rows) == 41
+    assert len(rows) == 42
     assert rows["xm1"].split()[-4:] == ["1.50", "1.50", "1.5", "1.5"]
 
 
@@ -204,20 +204,26 @@ def test_default_search_scan_lists_a_crash_as_failed(tmp_path):
 
 
 @pytest.mark.parametrize("node, output, gain_db, faults", [
-    (3.39, 1.64, 20.99, ({}, {}, False)),
-    (3.41, 1.64, 20.0, ({"node": 3.41}, {}, False)),
-    (-0.09, 1.64, 19.01, ({}, {}, False)),
-    (-0.11, 1.64, 20.0, ({"node": -0.11}, {}, False)),
-    (1.0, 1.84, 20.0, ({}, {}, False)),
-    (1.0, 1.86, 20.0, ({}, {"outp": 1.86}, False)),
-    (1.0, 1.46, 20.0, ({}, {}, False)),
-    (1.0, 1.44, 20.0, ({}, {"outp": 1.44}, False)),
-    (1.0, 1.64, 21.01, ({}, {}, True)),
-    (1.0, 1.64, 18.99, ({}, {}, True)),
+    (3.39, 1.31, 20.99, ({}, {}, False)),
+    (3.41, 1.31, 20.0, ({"node": 3.41}, {}, False)),
+    (-0.09, 1.31, 19.01, ({}, {}, False)),
+    (-0.11, 1.31, 20.0, ({"node": -0.11}, {}, False)),
+    (1.0, 1.51, 20.0, ({}, {}, False)),
+    (1.0, 1.53, 20.0, ({}, {"outp": 1.53}, False)),
+    (1.0, 1.13, 20.0, ({}, {}, False)),
+    (1.0, 1.11, 20.0, ({}, {"outp": 1.11}, False)),
+    (1.0, 1.31, 21.01, ({}, {}, True)),
+    (1.0, 1.31, 18.99, ({}, {}, True)),
 ])
 def test_default_search_judges_each_margin(node, output, gain_db, faults):
-    nodes = {"node": node, "outp": output, "outn": 1.65}
-    assert default_search_scan.judge(nodes, gain_db, 3.3, 20.0) == faults
+    nodes = {"node": node, "outp": output, "outn": 1.32}
+    assert default_search_scan.judge(nodes, gain_db, 3.3, 20.0, 0.4) == faults
+
+
+def test_default_search_centres_the_outputs_on_the_setpoint():
+    nodes = {"outp": 1.65, "outn": 1.65}
+    assert default_search_scan.judge(nodes, 20.0, 3.3, 20.0, 0.5) == ({}, {}, False)
+    assert default_search_scan.judge(nodes, 20.0, 3.3, 20.0, 0.4) == ({}, nodes, False)
 
 
 def fault_drive(tmp_path, clean_log="chopper_drive_clean.log"):

@@ -27,8 +27,9 @@ vrep replica 0 1
 .control
 op
 let tail_vsd_v = v(vdd) - v(xdut.xcore.tail)
+let pair_vsd_v = v(xdut.xcore.tail) - v(xdut.xcore.cm)
 let cmfb_ictl_ua = 1e6 * (v(xdut.xcore.scp) + v(xdut.xcore.scn)) / 2 * abs(i(vrep))
-print tail_vsd_v cmfb_ictl_ua
+print tail_vsd_v pair_vsd_v cmfb_ictl_ua
 ac dec 50 1k 100meg
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=10k

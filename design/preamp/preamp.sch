@@ -264,24 +264,44 @@ C {devices/lab_pin.sym} 340 2930 0 0 {name=l186 lab=mirror}
 C {devices/lab_pin.sym} 380 2960 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 380 2930 0 1 {name=l188 lab=vss}
 T {output chopper, nfets at L = 1 um or more so that .noise stays finite} 300 3060 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 3140 0 0 {name=xo1n spiceprefix="" model=nfet_g5v0d10v5 W=6.15 L=1 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 3140 0 0 {name=xo1n spiceprefix="" model=nfet_g5v0d10v5 W=11.45 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
 C {devices/lab_pin.sym} 380 3110 0 1 {name=l189 lab=ap}
 C {devices/lab_pin.sym} 340 3140 0 0 {name=l190 lab=ph1}
 C {devices/lab_pin.sym} 380 3170 0 1 {name=l191 lab=outp}
 C {devices/lab_pin.sym} 380 3140 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 3140 0 0 {name=xo2n spiceprefix="" model=nfet_g5v0d10v5 W=6.15 L=1 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
-C {devices/lab_pin.sym} 620 3110 0 1 {name=l193 lab=an}
-C {devices/lab_pin.sym} 580 3140 0 0 {name=l194 lab=ph1}
-C {devices/lab_pin.sym} 620 3170 0 1 {name=l195 lab=outn}
-C {devices/lab_pin.sym} 620 3140 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 3140 0 0 {name=xo3n spiceprefix="" model=nfet_g5v0d10v5 W=6.15 L=1 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
-C {devices/lab_pin.sym} 860 3110 0 1 {name=l197 lab=ap}
-C {devices/lab_pin.sym} 820 3140 0 0 {name=l198 lab=ph2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 3140 0 0 {name=xo1p spiceprefix="" model=pfet_g5v0d10v5 W=4.6 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {devices/lab_pin.sym} 620 3170 0 1 {name=l193 lab=ap}
+C {devices/lab_pin.sym} 580 3140 0 0 {name=l194 lab=ph1b}
+C {devices/lab_pin.sym} 620 3110 0 1 {name=l195 lab=outp}
+C {devices/lab_pin.sym} 620 3140 0 1 {name=l196 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 3140 0 0 {name=xo2n spiceprefix="" model=nfet_g5v0d10v5 W=11.45 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {devices/lab_pin.sym} 860 3110 0 1 {name=l197 lab=an}
+C {devices/lab_pin.sym} 820 3140 0 0 {name=l198 lab=ph1}
 C {devices/lab_pin.sym} 860 3170 0 1 {name=l199 lab=outn}
 C {devices/lab_pin.sym} 860 3140 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 3140 0 0 {name=xo4n spiceprefix="" model=nfet_g5v0d10v5 W=6.15 L=1 nf=1 mult=2 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
-C {devices/lab_pin.sym} 1100 3110 0 1 {name=l201 lab=an}
-C {devices/lab_pin.sym} 1060 3140 0 0 {name=l202 lab=ph2}
-C {devices/lab_pin.sym} 1100 3170 0 1 {name=l203 lab=outp}
-C {devices/lab_pin.sym} 1100 3140 0 1 {name=l204 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 3140 0 0 {name=xo2p spiceprefix="" model=pfet_g5v0d10v5 W=4.6 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {devices/lab_pin.sym} 1100 3170 0 1 {name=l201 lab=an}
+C {devices/lab_pin.sym} 1060 3140 0 0 {name=l202 lab=ph1b}
+C {devices/lab_pin.sym} 1100 3110 0 1 {name=l203 lab=outn}
+C {devices/lab_pin.sym} 1100 3140 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 3140 0 0 {name=xo3n spiceprefix="" model=nfet_g5v0d10v5 W=11.45 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {devices/lab_pin.sym} 1340 3110 0 1 {name=l205 lab=ap}
+C {devices/lab_pin.sym} 1300 3140 0 0 {name=l206 lab=ph2}
+C {devices/lab_pin.sym} 1340 3170 0 1 {name=l207 lab=outn}
+C {devices/lab_pin.sym} 1340 3140 0 1 {name=l208 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 3140 0 0 {name=xo3p spiceprefix="" model=pfet_g5v0d10v5 W=4.6 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {devices/lab_pin.sym} 1580 3170 0 1 {name=l209 lab=ap}
+C {devices/lab_pin.sym} 1540 3140 0 0 {name=l210 lab=ph2b}
+C {devices/lab_pin.sym} 1580 3110 0 1 {name=l211 lab=outn}
+C {devices/lab_pin.sym} 1580 3140 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 3140 0 0 {name=xo4n spiceprefix="" model=nfet_g5v0d10v5 W=11.45 L=1 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {devices/lab_pin.sym} 1820 3110 0 1 {name=l213 lab=an}
+C {devices/lab_pin.sym} 1780 3140 0 0 {name=l214 lab=ph2}
+C {devices/lab_pin.sym} 1820 3170 0 1 {name=l215 lab=outp}
+C {devices/lab_pin.sym} 1820 3140 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2040 3140 0 0 {name=xo4p spiceprefix="" model=pfet_g5v0d10v5 W=4.6 L=0.5 nf=1 mult=5 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult mult=@mult"}
+C {devices/lab_pin.sym} 2060 3170 0 1 {name=l217 lab=an}
+C {devices/lab_pin.sym} 2020 3140 0 0 {name=l218 lab=ph2b}
+C {devices/lab_pin.sym} 2060 3110 0 1 {name=l219 lab=outp}
+C {devices/lab_pin.sym} 2060 3140 0 1 {name=l220 lab=vdd}
 C {devices/code_shown.sym} 0 3330 0 0 {name=s1 only_toplevel=false place=end value=".include clockgen.spice"}

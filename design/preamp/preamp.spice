@@ -84,8 +84,12 @@ xcr mirror setpoint ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=7.7 l=4
 xmd mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
 
 * output chopper, nfets at L = 1 um or more so that .noise stays finite
-xo1n ap ph1 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=6.15 l=1 m=2 mult=2
-xo2n an ph1 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=6.15 l=1 m=2 mult=2
-xo3n ap ph2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=6.15 l=1 m=2 mult=2
-xo4n an ph2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=6.15 l=1 m=2 mult=2
+xo1n ap ph1 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=11.45 l=1
+xo1p ap ph1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=0.5 m=5 mult=5
+xo2n an ph1 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=11.45 l=1
+xo2p an ph1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=0.5 m=5 mult=5
+xo3n ap ph2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=11.45 l=1
+xo3p ap ph2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=0.5 m=5 mult=5
+xo4n an ph2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=11.45 l=1
+xo4p an ph2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=0.5 m=5 mult=5
 .ends

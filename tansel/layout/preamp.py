@@ -18,7 +18,7 @@ RESISTOR_ROW = ("xrdrivep", "xrdriven", "xrb", "xrr", "xrdh", "xrdm", "xrdl", "x
 NMOS_ROW = ("xna", "xnb", "xnc", "xnr", "xsn", "xss",
             "xo1n", "xo3n", "xlfn", "xlfp", "xo2n", "xo4n", "xlcn", "xmd", "xlcp", "xcref")
 PMOS_ROWS = (("xsp", "xpd", "xpr", "xpa", "xpb", "xct", "xcs", "xcr"),
-             ("xt", "xcpark"))
+             ("xo1p", "xo3p", "xt", "xcpark", "xo2p", "xo4p"))
 RESET_SWITCHES = ("xresetp", "xresetn")
 ROW_WIDTH = 148.0
 

@@ -151,7 +151,9 @@ def compare(prediction, simulated):
         elif role == SWITCH:
             comparisons.append(Comparison(name, "gds", device["gds"], simulated[name]["gds"], True))
         else:
-            comparisons.append(Comparison(name, "gm", device.get("gm", math.nan), simulated[name]["gm"], False))
+            quantity = "gm" if "gm" in device else "gds"
+            comparisons.append(Comparison(name, quantity, device.get(quantity, math.nan), simulated[name][quantity],
+                                          False))
     for figure in BLOCK_FIGURES:
         comparisons.append(Comparison("block", figure, prediction["figures"][figure], simulated["block"][figure], True))
     return comparisons

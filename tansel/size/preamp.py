@@ -276,13 +276,30 @@ def reset_resistance(spec, operating, corner):
 
 def output_chopper(spec, operating, corner):
     out = corner.vdd * spec["cmfb", "setpoint"]
-    length = spec["output_switch", "nfet_length"]
-    unit = Mos("unit", "nfet", (), 1.0, length)
-    per_um = operating.switch_conductance(unit, corner.vdd - out, out)
-    finger, count = fingers_for(1 / (spec["output_switch", "ron"] * per_um))
-    return [Mos(f"xo{index}n", "nfet", (drain, phase, source, "vss"), finger, length, count, SWITCH)
-            for index, (drain, source, phase) in enumerate((("ap", "outp", "ph1"), ("an", "outn", "ph1"),
-                                                            ("ap", "outn", "ph2"), ("an", "outp", "ph2")), 1)]
+    nlength, plength = spec["output_switch", "nfet_length"], spec["output_switch", "pfet_length"]
+    ratio = spec["output_switch", "pfet_ratio"]
+    unit_n = Mos("unit", "nfet", (), 1.0, nlength)
+    unit_p = Mos("unit", "pfet", (), 1.0, plength)
+    per_um = (operating.switch_conductance(unit_n, corner.vdd - out, out)
+              + ratio * operating.switch_conductance(unit_p, out, pfet_body(operating, corner.vdd, out)))
+    nwidth = 1 / (spec["output_switch", "ron"] * per_um)
+    nfinger, ncount = fingers_for(nwidth)
+    pfinger, pcount = fingers_for(nwidth * ratio, spec["output_switch", "pfet_finger"])
+    note = ("pfet_ratio times the nfet's width, near its threshold at the output common mode; it balances "
+            "the nfet's clock feedthrough, and its conductance is printed, not judged")
+    devices = []
+    for index, (drain, source, phase) in enumerate((("ap", "outp", "ph1"), ("an", "outn", "ph1"),
+                                                     ("ap", "outn", "ph2"), ("an", "outp", "ph2")), 1):
+        devices += [Mos(f"xo{index}n", "nfet", (drain, phase, source, "vss"), nfinger, nlength, ncount, SWITCH),
+                    Mos(f"xo{index}p", "pfet", (drain, phase + "b", source, "vdd"), pfinger, plength, pcount, RULE,
+                        note)]
+    return devices
+
+
+def pfet_body(operating, vdd, out):
+    # Read a switch pfet at the tables' greatest VSB where its body sits further above the
+    # outputs, 2.16 V at ff_cold, since the tables end at 2 V.
+    return min(vdd - out, float(operating.table("pfet").vsb[-1]))
 
 
 def degenerated_output(point, resistance):
@@ -421,8 +438,10 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     points["xcr"] = operating.at_current(d["xcr"], ict / 2, ctail - loadgate)
     points["xcs"] = operating.at_current(d["xcs"], ict / 2, ctail)
 
+    body = pfet_body(operating, vdd, out)
     for index in (1, 2):
         points[f"xo{index}n"] = switch(operating, d[f"xo{index}n"], vdd - out, out)
+        points[f"xo{index}p"] = switch(operating, d[f"xo{index}p"], out, body)
     points["xsn"] = switch(operating, d["xsn"], nb["vgs"], 0.0)
     start = Mos("xsp", "pfet", (), *START_UP["xsp"])
     # the tables end at 3.3 V, so the pull-up's estimate at 3.6 V is read there
@@ -452,9 +471,10 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     figures["gain_db"] = 20 * math.log10(gain)
 
     # output node: drains on it, the closed switch's channel and the open switch's drain
-    closed = points["xo1n"]["cgg"]
-    open_switch = operating.point(d["xo3n"], 0.0, out, out)["cdd"]
-    node = points["xm1"]["cdd"] + points["xlfn"]["cdd"] + points["xlcn"]["cdd"] + closed + open_switch
+    closed = points["xo1n"]["cgg"] + points["xo1p"]["cgg"]
+    open_switches = sum(operating.point(d[name], 0.0, out, out if name.endswith("n") else body)["cdd"]
+                        for name in ("xo3n", "xo3p"))
+    node = points["xm1"]["cdd"] + points["xlfn"]["cdd"] + points["xlcn"]["cdd"] + closed + open_switches
     figures["node_ff"] = node * 1e15
     figures["f3db_hz"] = 1 / (2 * math.pi * half * (node + load))
 
@@ -467,7 +487,7 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
         loop_gain = (p["gm"] + p["gmb"]) * r[resistor]
         shares[label] = (device_noise(operating, d[name], p) + 4 * kt / r[resistor] * loop_gain ** 2) / (1 + loop_gain) ** 2
     shares["gain resistors"] = 4 * kt / rl
-    ron = 1 / points["xo1n"]["gds"]
+    ron = 1 / (points["xo1n"]["gds"] + points["xo1p"]["gds"])
     figures["ron_ohm"] = ron
     resets = reset_resistance(spec, operating, corner)
     figures["reset_ron_low_ohm"] = resets[spec["reset_switch", "common_mode_low"]]

@@ -68,8 +68,11 @@ KEYS = {
                                                          "the loads' L"),
     },
     "output_switch": {
-        "ron": Key("ohm", 100, 20e3, "resistance of a closed switch at the output common mode, ss_hot"),
+        "ron": Key("ohm", 100, 20e3, "resistance of a closed transmission gate at the output common mode, ss_hot"),
         "nfet_length": Key("um", 1, 20, "L of the switch nfets, at least 1 um so that .noise stays finite"),
+        "pfet_length": Key("um", 0.5, 20, "L of the switch pfets"),
+        "pfet_ratio": Key("", 0.5, 8, "pfet width over nfet width"),
+        "pfet_finger": Key("um", 4, 12, "largest finger of the switch pfets"),
     },
     "drive_switch": {
         "nfet_width": Key("um", 0.42, 20, "pull-down width, sized by rule"),
