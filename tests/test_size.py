@@ -184,6 +184,15 @@ def test_limit_check_just_each_side(figure, value, passes):
             check_limits(context, predictions)
 
 
+def test_bench_node_sets_start_at_the_setpoint():
+    setpoint = specification.load(ROOT / "specs" / "preamp.toml")["cmfb", "setpoint"]
+    for bench in sorted((ROOT / "benches" / "preamp").glob("*.sp")):
+        lines = [line for line in bench.read_text().splitlines() if line.startswith(".nodeset")]
+        factors = [float(factor) for line in lines for factor in re.findall(r"=\{([\d.]+)\*vdd\}", line)]
+        if lines:
+            assert factors and all(factor == setpoint for factor in factors), bench.name
+
+
 def test_bench_resistor_replicas_match_the_netlist():
     netlist = (ROOT / "design" / "preamp" / "preamp.spice").read_text()
     length = {name: re.search(rf"^{name} .* l=(\S+)$", netlist, re.M).group(1) for name in ("xrlp", "xrsp", "xrcp")}

@@ -53,12 +53,13 @@ def probe(name, kind):
     return f"@m.xdut.xcore.{name}.msky130_fd_pr__{kind}_g5v0d10v5"
 
 
-def operating_deck(header, devices):
+def operating_deck(header, devices, output):
     lines = ["sized preamp operating point", header.rstrip(),
              "xdut vdd 0 inp inn vcm drvp drvn outp outn clk preamp", "vdd vdd 0 {vdd}", "vclk clk 0 {vdd}",
              "vip inp 0 1.3", "vin inn 0 1.3", "vcm vcm 0 1.3", "cp outp 0 1p", "cn outn 0 1p",
              ".option noopiter gminsteps=0 srcsteps=0",
-             ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.cm)={vdd/2} v(xdut.xcore.sbias)={vdd-0.1}",
+             f".nodeset v(outp)={output:g} v(outn)={output:g} v(xdut.xcore.cm)={output:g} "
+             f"v(xdut.xcore.setpoint)={output:g} v(xdut.xcore.sbias)={{vdd-0.1}}",
              ".control", "op"]
     nets = sorted({net for device in devices.values() for net in device["nets"]} - {"vss"})
     for net in nets:
@@ -163,7 +164,7 @@ def simulate(netlist, prediction, corner, benches, folder=None):
     header = corner_header(corner, netlist)
     devices = prediction["devices"]
     vcm = prediction["input_common_mode"]
-    decks = {"operating": operating_deck(header, devices),
+    decks = {"operating": operating_deck(header, devices, prediction["figures"]["output_cm_v"]),
              "ac": bench_deck(header, Path(benches) / "ac.sp", prediction["resistors"], vcm),
              "noise": bench_deck(header, Path(benches) / "noise.sp", prediction["resistors"], vcm)}
     with tempfile.TemporaryDirectory() as scratch:
