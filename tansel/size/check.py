@@ -59,7 +59,7 @@ def operating_deck(header, devices, output):
              "vip inp 0 1.3", "vin inn 0 1.3", "vcm vcm 0 1.3", "cp outp 0 1p", "cn outn 0 1p",
              ".option noopiter gminsteps=0 srcsteps=0",
              f".nodeset v(outp)={output:g} v(outn)={output:g} v(xdut.xcore.cm)={output:g} "
-             f"v(xdut.xcore.setpoint)={output:g} v(xdut.xcore.sbias)={{vdd-0.1}}",
+             f"v(xdut.xcore.setpoint)={output:g} v(xdut.xcore.ref)={{vdd/2}} v(xdut.xcore.sbias)={{vdd-0.1}}",
              ".control", "op"]
     nets = sorted({net for device in devices.values() for net in device["nets"]} - {"vss"})
     for net in nets:
