@@ -28,7 +28,7 @@ def test_gain_holds_at_fast_hot_high_supply(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="miss:crossing_tail_1v4 in signoff/pending: with the inputs at 1.4 V "
-                                       "the tail keeps 0.376 V at sf, -40 C, 3.0 V")
+                                       "the tail keeps 0.3765 V at sf, -40 C, 3.0 V")
 def test_tail_holds_at_the_highest_input_common_mode(tmp_path):
     case, errors, figures = corner_sweep.run("ac", ("sf", -40, 3.0), tmp_path, [("vcm", "1.4")])
     assert errors == 0 and "tail_vsd_v" in figures

@@ -295,7 +295,7 @@ def area_limit():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:preamp_area in signoff/pending: the block's bounding box is 56,754 um2 against the "
+                   reason="miss:preamp_area in signoff/pending: the block's bounding box is 56,975 um2 against the "
                           "stretch row's 40,000 um2")
 def test_block_meets_the_area_row(tmp_path):
     assert run_layout(tmp_path) == 0
