@@ -15,11 +15,12 @@ samples at tt, and then runs each planted fault, which is most of its time.
 Step times
 ----------
 
-The times below come from three runs of .ci/run, each on a fresh clone with an
+The times below come from four runs of .ci/run, each on a fresh clone with an
 empty HOME on a machine with 8 cores, and all ended in SIGNOFF PASS for each
-block and with pytest green. The run at commit af29ba9 ran under ``taskset -c
-0,1``, so that every process shared two cores, while sweeps of the startup
-bench ran on the other six. The run at commit c7d0af0, which changes only the
+block and with pytest green. The run at commit 2a4e57b, after the outputs'
+common mode moved to 0.4·vdd, had all 8 cores with nothing else running. The
+run at commit af29ba9 ran under ``taskset -c 0,1``, so that every process
+shared two cores, while sweeps of the startup bench ran on the other six. The run at commit c7d0af0, which changes only the
 preamp document, had all 8 cores with nothing else running. The run at commit
 0123818, after the bias was resized for the chopped gain's spread, had all 8
 cores, with a few schematic runs of the budget benches beside its spec rows.
@@ -28,43 +29,55 @@ cores, with a few schematic runs of the budget benches beside its spec rows.
    :header-rows: 1
 
    * - Step
+     - 8 cores, 2a4e57b
      - 8 cores, 0123818
      - 8 cores, c7d0af0
      - 2 cores, af29ba9
    * - install
+     - 5 s
      - 6 s
      - 6 s
      - 7 s
    * - lut
+     - 12 s
      - 24 s
      - 18 s
      - 60 s
    * - size
+     - 35 s
      - 71 s
      - 65 s
      - 71 s
    * - layout
+     - 4 s
      - 5 s
      - 4 s
      - 4 s
    * - signoff preamp
+     - 1077 s
      - 2400 s
      - 1649 s
      - 2970 s
    * - trimdac
+     - 249 s
      - 396 s
      - 329 s
      - 1492 s
    * - pytest
+     - 166 s
      - 325 s
      - 254 s
      - 307 s
    * - whole run
+     - 1548 s
      - 3227 s
      - 2325 s
      - 4911 s
 
-At commit 0123818 the run takes 54 minutes, 6 under the hour. The preamp's
+At commit 2a4e57b the run took 26 minutes. The preamp's sign-off step spent
+356 s on the spec rows and 722 s on the faults, and pytest ran 447 tests with
+4 strict xfails. At commit 0123818 the run took 54 minutes, 6 under the hour,
+with other runs beside it. The preamp's
 sign-off step spent 968 s on the spec rows and 1430 s on the faults. The
 resized bias draws more fingers, so the extracted netlist is larger and each
 transient longer, and the faults stage runs eight entries, one more than
