@@ -20,15 +20,11 @@ cn outn 0 1p
 * tail's n-well diode, under signoff's HSPICE compatibility mode.
 .option reltol=1e-4
 
-* Start the node under the bias resistor (sbias) 0.1 V under vdd, near its value, the divider's
-* upper tap (ref) at vdd/2, and the outputs, the midpoint of RL (cm) and the CMFB's setpoint at
-* the outputs' common mode, 0.4 vdd (cmfb.setpoint of specs/preamp.toml). The pseudo-transient
-* alone once ended with sbias at -359 V (the bridge bench at sf, 27 C, 3.6 V), with cm at 807 kV
-* (the offset bench's tt sample 28 on the schematic) and with setpoint at -520 V (the ac bench at
-* fs, 27 C, 3.3 V with vcm at 1.4 V), where the kit's res_xhigh_po reads negative. Started at
-* vdd/2, cm still ended at -792 kV in the ac bench at fs, -40 C, 3.6 V. Without the start of ref
-* the clock bench's operating point stopped on a timestep too small at ff_cold after extraction.
-* A start at vdd itself let a trial sizing's sample 20 end with sbias at -162 V.
+* Start the node under the bias resistor (sbias) 0.1 V under vdd, the divider's upper tap (ref)
+* at vdd/2, and the outputs, the midpoint of RL (cm) and the CMFB's setpoint at the outputs'
+* common mode, 0.4 vdd (cmfb.setpoint of specs/preamp.toml). Without these starts the
+* pseudo-transient has ended on states where the kit's res_xhigh_po reads negative, or stopped on
+* a timestep too small; doc/preamp.rst, Operating point, lists the cases.
 .nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xdut.cm)={0.4*vdd} v(xdut.setpoint)={0.4*vdd} v(xdut.ref)={vdd/2} v(xdut.sbias)={vdd-0.1}
 
 .control

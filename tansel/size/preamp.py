@@ -376,7 +376,6 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
 
     # the CMFB holds the outputs' common mode at the divider's lower tap
     divider = r["xrdh"] + r["xrdm"] + r["xrdl"]
-    ref = vdd * (r["xrdm"] + r["xrdl"]) / divider
     out = setpoint = vdd * r["xrdl"] / divider
 
     # tail and pair
@@ -458,7 +457,6 @@ def evaluate(design, spec, operating, lines, corner, gain_resistors=True):
     figures["cmfb_ictl_ua"] = icontrol * 1e6
     figures["cmfb_balance"] = points["xmd"]["id"] / ict
     figures["output_cm_v"] = out
-    figures["park_v"] = ref
     drive = (2 * 2 * spec["bench", "bridge_capacitance"]) * vdd * spec["bench", "clock"]
     figures["idd_ua"] = (it + ia + ib + inc + ipr + ict + vdd / divider + startup + drive) * 1e6
     if not gain_resistors:
